@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,cells/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists cosim test sim clean
+.PHONY: all netlists cosim test sim power-table crossings clean
 
 all: netlists cosim
 
@@ -56,6 +56,19 @@ CORNER ?= tt
 # the main bench at one corner
 sim: all
 	signoff sim signoff/rutsar.toml $(BENCH) --corner $(CORNER)
+
+# power of each block, from a second adc_sine transient with meters in the supply pins
+power-table: all
+	signoff sim -j 1 signoff/rutsar.toml adc_sine --corner tt --out build/power/sine
+	python3 tools/power_table.py build/power/sine/spec/adc_sine/tt build/power/blocks
+
+# the crossings that the sign-off corners leave out, outside CI (doc/crossings.md)
+CROSSINGS := ss_high_cold,sf_high_cold,ff_low_hot,ss_bcs,ff_wcs
+BLOCK_BENCHES := sample_switch dac_driver bias_check buffer_ac comparator_speed
+crossings: all
+	signoff sim -j 2 crossings/rutsar-crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim -j 2 crossings/rutsar-crossings.toml adc_dc --corner ss_high_cold,sf_high_cold,ff_low_hot \
+	  --at dc_group=1 --out build/crossings/adc_dc
 
 test: all
 	python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest

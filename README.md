@@ -142,5 +142,5 @@ of three comparators in the trim bench takes 0.7 to 1.0 CPU s.
 | cosim_probe | 1 | 0.5 | 3 |
 
 The whole of `.ci/run` took 74 minutes in that clean clone; the sign-off's spec check alone took
-72. dac_settle's four runs start after adc_dc's forty and set the end of the run, so CI is over
-the 60 minutes that the first-circuit issue asks for.
+72. dac_settle's four runs start after adc_dc's forty and set the end of the run, which is over
+the 45-minute target for CI (the specification aims at 30).
