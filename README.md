@@ -87,6 +87,52 @@ buf_end's join and on the step-1 mid, which buf_mid's idle slewing pulls; the at
 are in doc/failures/conversion-tt-attempts.md; a narrower pair for buf_end was tried and not
 adopted (doc/failures/buffer-end-narrow-pair.md).
 
+## Power
+
+Average power of each block over the eight conversions of adc_sine at tt, from one transient with
+a 0 V meter in every supply pin of the top level (`make power-table`, tools/power_table.py, on the
+adc_sine run of 2026-12-24, run folder build/power/blocks, 2026-12-25). The meters add up to the
+bench's own figure, 3.00 mW, against the specification's 2.7 mW.
+
+| Block | Supply | Power (uW) | Plan (uW) |
+|---|---|---|---|
+| buf_th1, buf_th2, buf_mid, buf_end | VDDA | 630, 665, 590, 606 (2491 together) | 1150 |
+| cmp_th1, cmp_mid, cmp_th2 | VDDA | 122 each (367 together) | 300 |
+| sequencer: level shifters and switch drivers | VDDA | 104 | 150 |
+| sequencer: result buffers (controller in cosimulation, not counted) | VDDD | 5 | 50 |
+| bias (the 10 uA IBIAS taken at VDDA) | IBIAS | 33 | 200 |
+| dac_core, net of VREF1 and VREF2 | VREF1, VREF2 | 5 | |
+| sample_switch | VDDA | 0 | |
+| total | | 3004 | 1850 |
+
+The buffers take 83% of the total. Each idles at about 121 uA and draws 470 uA when on, so their
+idle current is what the power row turns on.
+
+## Error budget
+
+Errors are budgeted at the step-4 thresholds, where an LSB is 3.125 mV. A DC input in mid-code
+keeps its code within one LSB while the sum stays under 1.5 LSB (4.7 mV); a sine sample keeps
+conversion_tt while it stays under 1 LSB. The targets are those of the plan, with the sampling
+pedestal added. Figures are from the sign-off run of 42b765f unless another run is named.
+
+| Error source | Target | Measured (tt / ss_hot / ss_cold / ff_cold) |
+|---|---|---|
+| capacitor ratio with node loads, quarter points after the step-1 share | 0.25 LSB (0.8 mV) | 4.30 / 2.83 / 3.25 / 3.11 mV (first conversion) |
+| switch charge left on a node at each copy end | 0.1 mV | 2.27 / 1.44 / 1.91 / 3.32 mV |
+| comparator kickback on vin_hold, other comparators driven hard | 0.3 mV | -0.04 / -0.12 / 0.01 / 0.00 mV (comparator_kick, signoff sim) |
+| buf_end joining its holder | 0.4 mV | 5.41 / 4.25 / 4.46 / 6.62 mV |
+| settling of each copy 20 ns after its recycle edge | 0.25 mV (row 0.5) | 2.76 / 9.35 / 3.68 / 2.24 mV |
+| buffer offset, sigma | 0.5 mV (row 0.7) | 0.659 mV (tt, 20 samples) |
+| comparator offset after trim | 0.75 mV (row 1.5) | 0.78 mV worst of 18 samples (tt) |
+| comparator noise, rms | 0.5 mV with kT/C | 0.23 / 0.28 / 0.19 / 0.19 mV, an estimate from .noise |
+| kT/C of the 1 pF hold, rms | | 0.064 mV at 27 C |
+| sampling pedestal on vin_hold, 0.2 to 1.0 V | 0.5 LSB (1.5 mV, row sample_pedestal) | -1.01 to +0.80 / -0.31 to +1.01 / -0.73 to +0.90 / -2.27 to +0.22 mV (sample_switch, signoff sim, build/runs/blocks4, 2026-12-25) |
+
+The pedestal rises by about 2 mV over the input range at every corner, so it acts mostly as a
+gain error of about 0.25% and a small offset. Its bottom end at ff_cold misses the target
+(doc/failures/sample-pedestal-ff-cold.md). The copy chain's entries (copy end, join, settling)
+are each several times their targets and set the threshold errors of 0.9 to 1.6 LSB.
+
 ## Using it
 
 Two commands set everything up on a fresh machine and run it:

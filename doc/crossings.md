@@ -1,0 +1,45 @@
+# Crossings
+
+The sign-off corners move process, supplies, temperature and passives together. The crossings
+below pull them apart where a block could break: the level shifter against its strongest PMOS,
+fast and hot at low supply, and passives against transistors. They run outside CI with
+`make crossings`, from the configuration crossings/rutsar-crossings.toml, on the schematic
+netlists with nominal devices.
+
+| Crossing | Process | VDDA | VDDD | Temperature | Passives |
+|---|---|---|---|---|---|
+| ss_high_cold | ss | 3.6 V | 1.08 V | -40 C | wcs |
+| sf_high_cold | sf | 3.6 V | 1.08 V | -40 C | typical |
+| ff_low_hot | ff | 3.0 V | 1.08 V | 105 C | bcs |
+| ss_bcs | ss | 3.0 V | 1.08 V | 105 C | bcs |
+| ff_wcs | ff | 3.6 V | 1.32 V | -40 C | wcs |
+
+## Blocks
+
+Each block's shortest bench at every crossing (`signoff sim -j 2` on the crossing configuration,
+run folder build/crossings/blocks, 2026-12-25, commit dba6635's circuit).
+
+| Bench | Figure | ss_high_cold | sf_high_cold | ff_low_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| dac_driver | break-to-make guard (ns) | 1.69 | 1.53 | 3.32 | 3.73 | 1.63 |
+| dac_driver | make, 10% of the gate (ns) | 2.67 | 2.37 | 4.13 | 4.91 | 2.06 |
+| sample_switch | track time constant (ns) | 1.79 | 1.63 | 1.56 | 1.59 | 1.78 |
+| sample_switch | pedestal at 0.2 / 0.6 / 1.0 V (mV) | -1.41 / -0.48 / 0.33 | -1.66 / -0.62 / 0.27 | -0.94 / 0.13 / 0.95 | -0.61 / 0.36 / 1.12 | -1.50 / -0.45 / 0.40 |
+| bias_check | worst branch current error (%) | 0.0005 | 0.002 | 0.0009 | 0.005 | 0.004 |
+| buffer_ac | phase margin (deg) | 76.8 | 71.3 | 65.6 | 66.0 | 75.9 |
+| comparator_speed | decision at 0.5 LSB (ns), errors | 11.1, 0 | 9.6, 0 | 10.8, 0 | 11.9, 0 | 9.4, 0 |
+
+Every block works at every crossing. The guard stays above the 1 ns that the drivers need,
+and the buffer's phase margin above 55 degrees. sample_switch's pedestal at sf_high_cold
+(-1.66 mV) is over the half LSB of the error budget, as at ff_cold (doc/failures/sample-pedestal-ff-cold.md).
+
+## Whole circuit
+
+adc_dc, dc_group 1 (inputs at codes 1 and 14), at the first two crossings (`signoff sim -j 2`,
+run folder build/crossings/adc_dc, 2026-12-25):
+
+| Crossing | Codes | Error |
+|---|---|---|
+| ss_high_cold | 0, 14 | 1 LSB |
+| sf_high_cold | stopped | the transient stopped at 132 ns, during the supply ramp, on a too-small timestep at buf_th2's tail node |
+| ff_low_hot | 2, 15 | 1 LSB |
