@@ -2,6 +2,7 @@ rutsar two dc conversions from power-up
 
 .param dc_group=1 fclk_mhz=20
 .param tclk={1u/fclk_mhz}
+.csparam tclk={tclk}
 .param lsb={0.8/256}
 
 * mid-code inputs, 1.5 lsb from the nearest decision levels of steps 1 to 3
@@ -14,6 +15,7 @@ rutsar two dc conversions from power-up
 
 * supplies ramp from zero, reset is released once they are up
 .param t_ramp=200n t_reset=1u
+.csparam t_reset={t_reset}
 vdda VDDA 0 pwl(0 0 {t_ramp} {vdd})
 vddd VDDD 0 pwl(0 0 {t_ramp} {vddd})
 vssa VSSA 0 0
@@ -57,7 +59,9 @@ xadc VIN VREF1 VREF2 IBIAS CLK RST_N TRIM
 .control
 set num_threads=1
 save CODE_7 CODE_6 CODE_5 CODE_4 CODE_3 CODE_2 CODE_1 CODE_0 DONE ideal_a ideal_b
-tran 0.5n 2.05u 0 5n
+* the second done pulse comes 17.3 clocks after the reset
+let t_stop = t_reset + 19 * tclk
+tran 0.5n $&t_stop 0 5n
 
 * the first two done pulses carry the two codes
 let half_vddd = 0.5 * vecmax(v(DONE))

@@ -41,5 +41,10 @@ run folder build/crossings/adc_dc, 2026-12-25):
 | Crossing | Codes | Error |
 |---|---|---|
 | ss_high_cold | 0, 14 | 1 LSB |
-| sf_high_cold | stopped | the transient stopped at 132 ns, during the supply ramp, on a too-small timestep at buf_th2's tail node |
+| sf_high_cold | 0, 14 | 1 LSB, from a hand run of the same deck with reltol 1e-4 (build/cross_sf) |
 | ff_low_hot | 2, 15 | 1 LSB |
+
+At sf_high_cold the deck as written (KLU, reltol 1e-3) stopped at 132 ns, during the supply
+ramp, on a too-small timestep at buf_th2's tail node. The same deck with reltol 1e-4 ran through
+and converted both inputs, so the stop is numerical. The sign-off corners run the deck at reltol
+1e-3 without a stop.
