@@ -45,7 +45,11 @@ not been made yet says so.
      - The level shifter can stick at ss or sf with VDDA 3.6 V, VDDD 1.08 V and -40 C.
      - serious
      - Current-limited level shifter in ``dac_driver``.
-     - ``benches/dac_driver.sp`` at that crossing, run by hand. The shifter flips at ss and sf with 3.6 V, 1.08 V and -40 C, with guards of 1.69 and 1.53 ns (dac_driver bench, dev corners).
+     - ``make crossings`` (doc/crossings.md): dac_driver at ss and sf with 3.6 V, 1.08 V and
+       -40 C gives guards of 1.69 and 1.53 ns, and adc_dc group 1 converts there with 1 LSB
+       error (signoff sim on the crossing configuration, 2026-12-25). The ``switch_guard`` row
+       holds the guard at 1 ns at the four sign-off corners: 2.46 / 3.73 / 2.23 / 1.63 ns
+       (signoff sim, build/runs/blocks4, 2026-12-25).
    * - R5
      - A one-half recycle at 40 MHz leaves about 14 mV on every copy.
      - minor
@@ -200,10 +204,13 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
    * - B10
      - vin_hold sat 0.96 mV below the source after the sampling edge.
      - minor
-     - Into the budget, unchanged: the sample_switch bench at tt gives -1.0 / 0.0 / +0.8 mV at
-       0.2 / 0.6 / 1.0 V, a gain error of 0.23% (0.3 LSB at the ends) with no offset. A larger
-       nmos dummy only shifts all three (6.4 mV per um).
-     - ``sample_switch`` bench, run by hand at tt.
+     - Into the README's error budget at half an LSB, unchanged in the circuit: at tt the
+       pedestal is -1.0 / 0.0 / +0.8 mV at 0.2 / 0.6 / 1.0 V, a gain error of 0.23% with no
+       offset. A larger nmos dummy only shifts all three (6.4 mV per um), and the corners
+       span -2.27 to +1.01 mV, so no dummy width centres them all
+       (doc/failures/sample-pedestal-ff-cold.md).
+     - ``sample_pedestal`` row (1.5 mV): -1.01 / +1.01 / +0.90 / -2.27 mV worst at tt / ss_hot /
+       ss_cold / ff_cold (signoff sim, build/runs/blocks4, 2026-12-25); not met at ff_cold.
    * - B11
      - dac_settle's final value came from a second pass that did not keep the charge history.
      - serious
