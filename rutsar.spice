@@ -23,10 +23,10 @@ xdac VREF1 VREF2 vin_hold top1 bot1 top2 bot2 th1 th2 bo_t1 bo_t2 bo_m bo_e end_
 + VSSA dac_core
 
 * buffers, each input on its own dac node
-xbuf_th1 th1 bo_t1 db_sleep_t1 ib_th1 VDDA VSSA buffer
-xbuf_th2 th2 bo_t2 db_sleep_t2 ib_th2 VDDA VSSA buffer
-xbuf_mid top1 bo_m db_sleep_mid ib_mid VDDA VSSA buffer
-xbuf_end end_in bo_e db_sleep_end ib_end VDDA VSSA buffer
+xbuf_th1 th1 bo_t1 bo_t1 db_sleep_t1 ib_th1 VDDA VSSA buffer
+xbuf_th2 th2 bo_t2 bo_t2 db_sleep_t2 ib_th2 VDDA VSSA buffer
+xbuf_mid top1 bo_m bo_m db_sleep_mid ib_mid VDDA VSSA buffer
+xbuf_end end_in bo_e bo_e db_sleep_end ib_end VDDA VSSA buffer
 
 * comparators
 xcmp_th1 vin_hold th1 d_cmp_clk TRIM_TH1_5 TRIM_TH1_4 TRIM_TH1_3 TRIM_TH1_2 TRIM_TH1_1 TRIM_TH1_0

@@ -10,7 +10,7 @@ ven en vssa {vdd}
 vsource source vssa {vin}
 rsource source inp 1k
 
-xdut inp out en ibias vdda vssa buffer
+xdut inp out out en ibias vdda vssa buffer
 
 * output switch and 2 pF load
 xsw out en load vssa sg13_hv_nmos w=8u l=0.45u ng=2 m=1

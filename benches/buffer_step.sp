@@ -26,8 +26,8 @@ xcin_dn inp_dn vssa cap_cmim w=25.8u l=25.8u m=1
 ven drive vssa pwl(0 0 2.8u 0 2.802u {vdd} 3.0u {vdd} 3.002u 0)
 rdrive drive en 100
 
-xup inp_up out_up en ib_up vdda vssa buffer
-xdn inp_dn out_dn en ib_dn vdda vssa buffer
+xup inp_up out_up out_up en ib_up vdda vssa buffer
+xdn inp_dn out_dn out_dn en ib_dn vdda vssa buffer
 
 * two destination nodes per buffer, the second with the cth3 plate, preset to the far end
 vfar_up far_up vssa {vlow}
@@ -61,13 +61,13 @@ xcin_rise inp_rise vssa cap_cmim w=25.8u l=25.8u m=1
 xpre_rise far_dn reset part_rise vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xcpart_rise part_rise vssa cap_cmim w=25.8u l=25.8u m=1
 xshare_rise inp_rise share part_rise vssa sg13_hv_nmos w=8u l=0.45u ng=1 m=1
-xrise inp_rise out_rise vssa ib_mid vdda_idle vssa buffer
+xrise inp_rise out_rise out_rise vssa ib_mid vdda_idle vssa buffer
 xrst_fall feed_up reset inp_fall vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xcin_fall inp_fall vssa cap_cmim w=25.8u l=25.8u m=1
 xpre_fall far_up reset part_fall vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xcpart_fall part_fall vssa cap_cmim w=25.8u l=25.8u m=1
 xshare_fall inp_fall share part_fall vssa sg13_hv_nmos w=8u l=0.45u ng=1 m=1
-xfall inp_fall out_fall vssa ib_end vdda_idle vssa buffer
+xfall inp_fall out_fall out_fall vssa ib_end vdda_idle vssa buffer
 
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 

@@ -108,10 +108,10 @@ xdac VREF1 VREF2 vin_hold top1 bot1 top2 bot2 th1 th2 bo_t1 bo_t2 bo_m bo_e end_
 + d_e_top1 db_e_top1 d_e_bot1 db_e_bot1 d_e_th1 db_e_th1 d_e_th2 db_e_th2
 + d_es_top2 db_es_top2 d_es_bot2 db_es_bot2 d_es_rest db_es_rest d_trim_sw db_trim_sw
 + 0 dac_core
-xbuf_th1 th1 bo_t1 db_sleep_t1 ib_th1 VDDA 0 buffer
-xbuf_th2 th2 bo_t2 db_sleep_t2 ib_th2 VDDA 0 buffer
-xbuf_mid top1 bo_m db_sleep_mid ib_mid VDDA 0 buffer
-xbuf_end end_in bo_e db_sleep_end ib_end VDDA 0 buffer
+xbuf_th1 th1 bo_t1 bo_t1 db_sleep_t1 ib_th1 VDDA 0 buffer
+xbuf_th2 th2 bo_t2 bo_t2 db_sleep_t2 ib_th2 VDDA 0 buffer
+xbuf_mid top1 bo_m bo_m db_sleep_mid ib_mid VDDA 0 buffer
+xbuf_end end_in bo_e bo_e db_sleep_end ib_end VDDA 0 buffer
 xbias IBIAS ib_th1 ib_th2 ib_mid ib_end ib_cmp1 ib_cmp2 ib_cmp3 VDDA 0 bias
 
 * comparator gates on the reference nodes, as in the adc

@@ -5,7 +5,7 @@ import sys
 
 from xschem_sheet import Sheet, device_groups
 
-PORTS = [("ipin", "inp"), ("opin", "out"), ("ipin", "en"), ("ipin", "ibias"),
+PORTS = [("ipin", "inp"), ("ipin", "inn"), ("opin", "out"), ("ipin", "en"), ("ipin", "ibias"),
          ("iopin", "vdda"), ("iopin", "vssa")]
 
 # name, type, drain gate source bulk (n, p), top bottom (c, w) or plus minus body (r), w, l, ng, note
@@ -28,7 +28,7 @@ MNK  n kick vbn vssa vssa 3.5u 10u 1 | half of MNB, trips below final vbn
 
 # input pair, well on tail
 MP1  p fold1 inp tail tail 240u 1u 16 | 240 um2 for 0.66 mV sigma, less gate charge on the source node
-MP2  p fold2 out tail tail 240u 1u 16 | matched to MP1
+MP2  p fold2 inn tail tail 240u 1u 16 | matched to MP1, gate wired to out outside the cell
 
 # folding sinks and cascodes
 MN3  n fold1 vbn vssa vssa 56u 10u 8 | 8x MNB, 40 uA equals the tail for full slew current

@@ -6,11 +6,12 @@ S {}
 E {}
 T {typed out by tools/gen_buffer.py} -400 -480 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
-C {opin.sym} -400 -360 0 0 {name=p2 lab=out}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=en}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=ibias}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdda}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=vssa}
+C {ipin.sym} -400 -360 0 0 {name=p2 lab=inn}
+C {opin.sym} -400 -320 0 0 {name=p3 lab=out}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=en}
+C {ipin.sym} -400 -240 0 0 {name=p5 lab=ibias}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdda}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
@@ -91,10 +92,10 @@ C {lab_pin.sym} 720 800 0 0 {name=l52 lab=tail}
 T {240 um2 for 0.66 mV sigma, less gate charge on the source node} 760 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1000 0 0 {name=MP2 l=1u w=240u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1030 0 0 {name=l53 lab=fold2}
-C {lab_pin.sym} 680 1000 0 0 {name=l54 lab=out}
+C {lab_pin.sym} 680 1000 0 0 {name=l54 lab=inn}
 C {lab_pin.sym} 720 970 0 0 {name=l55 lab=tail}
 C {lab_pin.sym} 720 1000 0 0 {name=l56 lab=tail}
-T {matched to MP1} 760 980 0 0 0.2 0.2 {}
+T {matched to MP1, gate wired to out outside the cell} 760 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1200 0 0 {name=MN3 l=10u w=56u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 0 {name=l57 lab=fold1}
 C {lab_pin.sym} 680 1200 0 0 {name=l58 lab=vbn}

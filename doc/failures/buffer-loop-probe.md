@@ -10,4 +10,15 @@ The input signal reaches the output through the pair's gate-source capacitance a
 
 ## Fix
 
-The deck breaks the loop at the inverting gate of an open-loop copy of the cell, with the DC path through 1 Gohm and the AC injection through 1 F. The inverting gate is wired to out inside the cell and the port list is fixed, so a break at the cell's pins is not possible (tying out back to inp through an inductor leaves the operating point undefined, because both inputs then sit on the same node). The copy is typed out by tools/gen_buffer.py --open-loop from the same device table as the schematic, and the deck instantiates the real cell beside it and prints open_copy_mismatch, the number of device lines that differ between the two. A copy with one capacitor changed read 2.
+The inverting input is now a pin of the cell (inn), wired to out one level up in rutsar.spice and in every bench that places a buffer. buffer_ac cuts the loop at that pin with Tian's double injection: a 0 V source in series between out and inn carries the voltage test, a current source into inn the current test, and Middlebrook's combination of the two return ratios gives the loop gain of the closed cell with its own gate load on out and both DAC loads. The two tests run on two copies of the loaded cell in one AC analysis, so no open-loop copy of the netlist remains.
+
+The margin of the real cell is 1.5 to 2 degrees below the copy's, because out now carries the inverting gate:
+
+| corner | phase margin, copy / cell | crossover, cell | phase -135 deg, cell |
+| --- | --- | --- | --- |
+| tt | 72.1 / 70.6 deg | 47.8 MHz | 95.8 MHz |
+| ss_hot | 75.7 / 74.4 deg | 34.9 MHz | 84.2 MHz |
+| ss_cold | 76.2 / 74.5 deg | 52.8 MHz | 105.4 MHz |
+| ff_cold | 66.0 / 64.1 deg | 64.4 MHz | 104.0 MHz |
+
+The cell's figures come from `signoff sim -j 1 signoff/rutsar.toml buffer_ac --corner CORNER --out build/runs/ac1_CORNER` on 2026-12-25. buffer_offset at tt is unchanged at 0.659 mV (build/runs/offset1_tt).
