@@ -20,7 +20,7 @@ HEADER = f"""\
 .param vdd=3.3
 """
 
-# a transconductance amplifier whose loop gain is known: the output current drives a large
+# a transconductance amplifier, on and idle alike, whose loop gain is known: the output current drives a large
 # capacitor, and the inverting input loads it with 1 ohm, so the loop gain is
 # a0/((1+jf/f1)(1+jf/f2)) with f2 set by that pair. Neither the voltage nor the current
 # return ratio alone comes near it, and the dac loads are small against the capacitor
@@ -87,6 +87,8 @@ def test_worst_case_of_a_known_loop(tmp_path, vin_slope, load_slope, worst_vin, 
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
     assert figures["crossover_mhz"] == pytest.approx(crossover, rel=0.02)
     assert figures["phase_135_mhz"] == pytest.approx(phase_135, rel=0.02)
+    assert figures["idle_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["idle_crossover_mhz"] == pytest.approx(crossover, rel=0.02)
 
 
 @needs_ngspice
@@ -100,3 +102,4 @@ def test_input_capacitance(tmp_path):
 def test_loop_without_crossover_fails_the_row(tmp_path):
     figures = run_bench(tmp_path, a0=0.5)
     assert figures["phase_margin_deg"] < 55
+    assert figures["idle_phase_margin_deg"] < 55

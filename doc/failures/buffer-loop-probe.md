@@ -10,6 +10,8 @@ The input signal reaches the output through the pair's gate-source capacitance a
 
 ## Fix
 
+A first fix broke the loop at the inverting gate of an open-loop copy of the cell, typed out from the same device table, because the inverting gate was wired to out inside the cell. The copy's output no longer carried that gate, and the copy had to be kept equal to the cell by a line comparison.
+
 The inverting input is now a pin of the cell (inn), wired to out one level up in rutsar.spice and in every bench that places a buffer. buffer_ac cuts the loop at that pin with Tian's double injection: a 0 V source in series between out and inn carries the voltage test, a current source into inn the current test, and Middlebrook's combination of the two return ratios gives the loop gain of the closed cell with its own gate load on out and both DAC loads. The two tests run on two copies of the loaded cell in one AC analysis, so no open-loop copy of the netlist remains.
 
 The margin of the real cell is 1.5 to 2 degrees below the copy's, because out now carries the inverting gate:
