@@ -164,7 +164,7 @@ schematics), Verilator through ngspice's vlnggen (the controller in d_cosim), Ic
 | model/ | behavioural models (the charge model of the DAC used by the controller's check) |
 | benches/ | ngspice testbenches |
 | trim/ | the production trim procedure and its ngspice device |
-| tools/ | scripts that type out the regular schematics (dac_core, buffer, comparator), and the power table by block (power_table.py) |
+| tools/ | scripts that type out the regular schematics (dac_core, comparator), and the power table by block (power_table.py) |
 | crossings/ | the configuration of the crossing runs, outside CI (`make crossings`, results in doc/crossings.md) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and notes on design failures |
