@@ -66,3 +66,26 @@ test: all
 
 clean:
 	rm -rf build
+
+# dac_core layout, drawn by its Magic script
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-drc layout-rules
+
+layout: build/layout/dac_core.gds
+
+# a Tcl error leaves magic reading stdin, so it gets /dev/null and the GDS must appear
+build/layout/dac_core.gds: layout/dac_core.tcl cells/dac_core.spice
+	rm -rf build/layout && mkdir -p build
+	$(MAGIC) layout/dac_core.tcl < /dev/null > build/layout.log 2>&1
+	test -f $@
+
+# the kit's KLayout deck on one thread; density waits for the whole macro
+layout-drc: build/layout/dac_core.gds
+	rm -rf build/drc/dac_core && mkdir -p build/drc
+	$(PYTHON_EXE) $(KLAYOUT_DRC) --path=$< --topcell=dac_core --run_dir=build/drc/dac_core \
+	  --mp=1 --no_density > build/drc/dac_core.log 2>&1 || { tail -5 build/drc/dac_core.log; exit 1; }
+	grep -x 'Number of DRC errors for maximum rule set: 0' build/drc/dac_core.log

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Types out xschem/dac_core.sch: unit capacitors, cth3 and the NMOS switches with their dummies."""
+"""Types out xschem/dac_core.sch: unit capacitors, cth3 and the NMOS switches with their dummies.
+
+The core is drawn (layout/dac_core.tcl), so its wire loads come from extraction and the sheet
+carries no estimates.
+"""
 
 import sys
 
@@ -70,11 +74,6 @@ CAPACITORS = [
     ("bot1", "vssa", BALANCE, "matches vtop1's buf_mid and cmp_mid inputs"),
 ]
 
-# wire estimates, fF, from the planned core of about 150 um x 150 um
-WIRES = [("top1", 25), ("bot1", 25), ("top2", 25), ("bot2", 25), ("th1", 25), ("th2", 25),
-         ("c3a", 10), ("c3b", 10), ("end_in", 5), ("bo_t1", 20), ("bo_t2", 20), ("bo_m", 20),
-         ("bo_e", 20)]
-
 NODES = ["vref1", "vref2", "vin_hold", "top1", "bot1", "top2", "bot2", "th1", "th2",
          "bo_t1", "bo_t2", "bo_m", "bo_e", "end_in"]
 
@@ -122,11 +121,6 @@ def main(path):
         sheet.mos("n", f"M{name}_db", x + 300, y, b, f"gb_{control}", b, "vssa", node_dummy, L_SWITCH)
         if reason:
             sheet.text(reason, x + 40, y - 60)
-
-    # wire estimates
-    sheet.text("wire estimates for a 150 um core", -200, 1700)
-    for index, (net, femto) in enumerate(WIRES):
-        sheet.two_pin("capa.sym", f"name=Cw{index + 1} m=1 value={femto}f", index * 120, 1800, net, "vssa")
 
     sheet.write(path)
 

@@ -729,43 +729,3 @@ C {lab_pin.sym} 3820 1170 0 0 {name=l493 lab=th2}
 C {lab_pin.sym} 3780 1200 0 0 {name=l494 lab=gb_trim_sw}
 C {lab_pin.sym} 3820 1230 0 0 {name=l495 lab=th2}
 C {lab_pin.sym} 3820 1200 0 0 {name=l496 lab=vssa}
-T {wire estimates for a 150 um core} -200 1700 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=Cw1 m=1 value=25f}
-C {lab_pin.sym} 0 1770 0 0 {name=l497 lab=top1}
-C {lab_pin.sym} 0 1830 0 0 {name=l498 lab=vssa}
-C {capa.sym} 120 1800 0 0 {name=Cw2 m=1 value=25f}
-C {lab_pin.sym} 120 1770 0 0 {name=l499 lab=bot1}
-C {lab_pin.sym} 120 1830 0 0 {name=l500 lab=vssa}
-C {capa.sym} 240 1800 0 0 {name=Cw3 m=1 value=25f}
-C {lab_pin.sym} 240 1770 0 0 {name=l501 lab=top2}
-C {lab_pin.sym} 240 1830 0 0 {name=l502 lab=vssa}
-C {capa.sym} 360 1800 0 0 {name=Cw4 m=1 value=25f}
-C {lab_pin.sym} 360 1770 0 0 {name=l503 lab=bot2}
-C {lab_pin.sym} 360 1830 0 0 {name=l504 lab=vssa}
-C {capa.sym} 480 1800 0 0 {name=Cw5 m=1 value=25f}
-C {lab_pin.sym} 480 1770 0 0 {name=l505 lab=th1}
-C {lab_pin.sym} 480 1830 0 0 {name=l506 lab=vssa}
-C {capa.sym} 600 1800 0 0 {name=Cw6 m=1 value=25f}
-C {lab_pin.sym} 600 1770 0 0 {name=l507 lab=th2}
-C {lab_pin.sym} 600 1830 0 0 {name=l508 lab=vssa}
-C {capa.sym} 720 1800 0 0 {name=Cw7 m=1 value=10f}
-C {lab_pin.sym} 720 1770 0 0 {name=l509 lab=c3a}
-C {lab_pin.sym} 720 1830 0 0 {name=l510 lab=vssa}
-C {capa.sym} 840 1800 0 0 {name=Cw8 m=1 value=10f}
-C {lab_pin.sym} 840 1770 0 0 {name=l511 lab=c3b}
-C {lab_pin.sym} 840 1830 0 0 {name=l512 lab=vssa}
-C {capa.sym} 960 1800 0 0 {name=Cw9 m=1 value=5f}
-C {lab_pin.sym} 960 1770 0 0 {name=l513 lab=end_in}
-C {lab_pin.sym} 960 1830 0 0 {name=l514 lab=vssa}
-C {capa.sym} 1080 1800 0 0 {name=Cw10 m=1 value=20f}
-C {lab_pin.sym} 1080 1770 0 0 {name=l515 lab=bo_t1}
-C {lab_pin.sym} 1080 1830 0 0 {name=l516 lab=vssa}
-C {capa.sym} 1200 1800 0 0 {name=Cw11 m=1 value=20f}
-C {lab_pin.sym} 1200 1770 0 0 {name=l517 lab=bo_t2}
-C {lab_pin.sym} 1200 1830 0 0 {name=l518 lab=vssa}
-C {capa.sym} 1320 1800 0 0 {name=Cw12 m=1 value=20f}
-C {lab_pin.sym} 1320 1770 0 0 {name=l519 lab=bo_m}
-C {lab_pin.sym} 1320 1830 0 0 {name=l520 lab=vssa}
-C {capa.sym} 1440 1800 0 0 {name=Cw13 m=1 value=20f}
-C {lab_pin.sym} 1440 1770 0 0 {name=l521 lab=bo_e}
-C {lab_pin.sym} 1440 1830 0 0 {name=l522 lab=vssa}
