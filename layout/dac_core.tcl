@@ -72,7 +72,7 @@ set slots {
 
 # node tracks, nearest the units first, with a vssa shield between each two
 set node_tracks {
-    {top1 bot1} {top2 bot2} {th1 th2} {c3a c3b} {bot1 -} {c3b -}
+    {top1 bot1} {top2 bot2} {th1 th2} {c3a c3b} {bot1 top1} {c3b c3a}
     {vref1 vref2} {vref2 vref1} {vin_hold vin_hold}
     {bo_t1 bo_t1} {bo_t2 bo_t2} {bo_m bo_m} {bo_e bo_e} {end_in end_in}
 }
@@ -85,7 +85,8 @@ set units_placed {
 set dummies {{-1 0} {1 0}}
 
 # nets that join the two halves on the left; the floating nodes sit between vssa shields
-set trunks {vssa bot1 shield c3b shield vin_hold shield vref1 vref2 bo_t1 bo_t2 bo_m bo_e end_in
+# top1 and c3a need no trunk, but get one so that each pair of nodes carries the same wire
+set trunks {vssa bot1 shield top1 shield c3b shield c3a shield vin_hold shield vref1 vref2 bo_t1 bo_t2 bo_m bo_e end_in
     g_rst gb_rst g_c3_share gb_c3_share g_trim_sw gb_trim_sw}
 
 set ports {vref1 vref2 vin_hold top1 bot1 top2 bot2 th1 th2 bo_t1 bo_t2 bo_m bo_e end_in vssa}
@@ -385,6 +386,15 @@ set bot1_track [track -1 bot1]
 put m6 [expr {$balance_x - 1.0}] [expr {-$bot1_track - 0.82}] [expr {$balance_x + 1.0}] [expr {-$cap_pitch}]
 drop [expr {-$balance_x}] $bot1_track -1
 reach -1 bot1 [expr {-$balance_x}]
+
+# node tracks of a pair span the same length on both sides
+foreach pair $node_tracks {
+    lassign $pair upper lower
+    if {$upper eq "-" || $lower eq "-"} continue
+    set xs [concat [dict get $reach "1 $upper"] [dict get $reach "-1 $lower"]]
+    dict set reach "1 $upper" $xs
+    dict set reach "-1 $lower" $xs
+}
 
 # tracks
 foreach side {1 -1} {

@@ -10,8 +10,8 @@ import sys
 from xschem_sheet import Sheet
 
 UNIT = "25.8u"      # 1.003 pF cap_cmim
-HALF = "19.4u"      # cth3, about 0.565 pF: 2 Ch + plate load = threshold node load, set by the step-1 share
-BALANCE = "6.0u"    # about 0.054 pF on vbot1 for the buffer and comparator inputs on vtop1
+HALF = "18.65u"     # cth3, about 0.52 pF: 2 Ch + plate load = threshold node load, set on the drawn core by dac_share
+BALANCE = "6.5u"    # about 0.063 pF on vbot1 for the buffer and comparator inputs on vtop1, set by dac_share
 L_SWITCH = "0.45u"
 
 # a buffer output is a soft node at the break, so more than half of an output switch's channel

@@ -108,11 +108,11 @@ T {threshold pair} 820 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=C6 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l11 lab=th2}
 C {lab_pin.sym} 1000 -270 0 0 {name=l12 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=C7 model=cap_cmim w=19.4u l=19.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=C7 model=cap_cmim w=18.65u l=18.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -330 0 0 {name=l13 lab=c3a}
 C {lab_pin.sym} 1200 -270 0 0 {name=l14 lab=c3b}
 T {cth3, sized against the threshold nodes' load} 1220 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=C8 model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=C8 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -330 0 0 {name=l15 lab=bot1}
 C {lab_pin.sym} 1400 -270 0 0 {name=l16 lab=vssa}
 T {matches vtop1's buf_mid and cmp_mid inputs} 1420 -360 0 0 0.2 0.2 {}
