@@ -89,3 +89,7 @@ layout-drc: build/layout/dac_core.gds
 	$(PYTHON_EXE) $(KLAYOUT_DRC) --path=$< --topcell=dac_core --run_dir=build/drc/dac_core \
 	  --mp=1 --no_density > build/drc/dac_core.log 2>&1 || { tail -5 build/drc/dac_core.log; exit 1; }
 	grep -x 'Number of DRC errors for maximum rule set: 0' build/drc/dac_core.log
+
+# the project's own measure of LU.b and the wide-line spaces
+layout-rules: build/layout/dac_core.gds
+	python3 tools/layout_rules.py --strict $<
