@@ -93,3 +93,8 @@ layout-drc: build/layout/dac_core.gds
 # the project's own measure of LU.b and the wide-line spaces
 layout-rules: build/layout/dac_core.gds
 	python3 tools/layout_rules.py --strict $<
+
+# picture for the layout note
+layout-png: build/layout/dac_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/dac_core_layout.png -r tools/layout_png.py
+	test -s doc/dac_core_layout.png

@@ -98,6 +98,11 @@ Two commands set everything up on a fresh machine and run it:
 
 `bash .ci/run` installs what the tests need and calls `make test`; CI runs exactly that.
 
+`make layout` draws dac_core into build/layout/dac_core.gds, and signoff/dac_core.toml judges it
+(DRC, LVS, extraction and the step-1 share on the extracted core). tools/layout_rules.py, the
+project's own measure of LU.b and of the spaces beside wide lines, runs on that layout from
+`make test`, through tests/test_layout_rules.py, and from `make layout-rules`.
+
 The project needs `signoff`, the sign-off tool installed on this machine. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check which failed is
 listed in signoff/pending with its reason; nothing listed there is met.
@@ -118,7 +123,8 @@ schematics), Verilator through ngspice's vlnggen (the controller in d_cosim), Ic
 | model/ | behavioural models (the charge model of the DAC used by the controller's check) |
 | benches/ | ngspice testbenches |
 | trim/ | the production trim procedure and its ngspice device |
-| tools/ | scripts that type out the regular schematics (dac_core, buffer, comparator) |
+| tools/ | scripts that type out the regular schematics (dac_core, buffer, comparator) and measure the layout's own rules |
+| layout/ | the Magic script that draws dac_core (doc/dac_core_layout.md) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and notes on design failures |
 
