@@ -124,7 +124,6 @@ proc top_via {x y {side 1}} {
     put via5 {*}[square $x $y 0.31 $side]
 }
 
-# top plate down to a metal3 track
 # top plate down to a metal3 track; the lone metal4 pad is grown to the minimum area
 proc drop {x y {side 1}} {
     top_via $x $y $side
@@ -303,7 +302,6 @@ proc unit_cell {name width x y} {
 
 set unit [microns [dict get [lindex [device XC1] 2] w]]
 set unit_half [expr {$unit / 2.0 + 0.6}]
-set plate_half [expr {$unit / 2.0 - 0.2}]
 foreach placed $units_placed {
     lassign $placed name column row net
     lassign [device $name] nodes model params
@@ -329,8 +327,7 @@ foreach placed $units_placed {
 set index 0
 foreach place $dummies {
     lassign $place column row
-    set x [expr {$column * $cap_pitch}]
-    unit_cell dummy$index $unit $x 0
+    unit_cell dummy$index $unit [expr {$column * $cap_pitch}] [expr {$row * $cap_pitch}]
     set side $column
     set outer [expr {$cap_pitch + $unit_half}]
     put m5 [expr {$cap_pitch}] -1.0 [expr {$outer + 3.0}] 1.0 $side
