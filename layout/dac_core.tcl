@@ -61,20 +61,22 @@ set trunk_right -69.0
 set trunk_pitch 1.0
 
 # switch slots, each the upper switch and its partner below, grouped by the column of their unit
+# buf_end's input select sits in the upper row alone, so that end_in stays a short track: any
+# wire on end_in is charge that a join puts onto the holder
 set slots {
     {r_top1 r_bot1} {t1_top1 t1_bot1} {t2_top1 t2_bot1} {e_top1 e_bot1} {pa_top1 pb_bot1}
     {trim_mid -} {mid_short -}
-    {rst_top2 rst_bot2} {t1_top2 t1_bot2} {t2_top2 t2_bot2} {m_top2 m_bot2} {es_top2 es_bot2}
-    {pa_top2 pb_bot2} {pa_ref pb_ref} {c3_short -} {es_rest -}
+    {rst_top2 rst_bot2} {t1_top2 t1_bot2} {t2_top2 t2_bot2} {m_top2 m_bot2}
+    {pa_top2 pb_bot2} {pa_ref pb_ref} {c3_short -} {es_top2 -} {es_rest -} {es_bot2 -}
     {rst_th1 rst_th2} {x_th1 x_th2} {m_th1 m_th2} {e_th1 e_th2} {c3_share_a c3_share_b}
     {trim_th1 trim_th2}
 }
 
 # node tracks, nearest the units first, with a vssa shield between each two
 set node_tracks {
-    {top1 bot1} {top2 bot2} {th1 th2} {c3a c3b} {bot1 top1} {c3b c3a}
+    {top1 bot1} {top2 bot2} {th1 th2} {c3a c3b} {bot1 top1} {c3b c3a} {bot2 top2}
     {vref1 vref2} {vref2 vref1} {vin_hold vin_hold}
-    {bo_t1 bo_t1} {bo_t2 bo_t2} {bo_m bo_m} {bo_e bo_e} {end_in end_in}
+    {bo_t1 bo_t1} {bo_t2 bo_t2} {bo_m bo_m} {bo_e bo_e} {end_in -}
 }
 
 # units: name, column, row, top plate
@@ -85,9 +87,9 @@ set units_placed {
 set dummies {{-1 0} {1 0}}
 
 # nets that join the two halves on the left; the floating nodes sit between vssa shields
-# top1 and c3a need no trunk, but get one so that each pair of nodes carries the same wire
-set trunks {vssa bot1 shield top1 shield c3b shield c3a shield vin_hold shield vref1 vref2 bo_t1 bo_t2 bo_m bo_e end_in
-    g_rst gb_rst g_c3_share gb_c3_share g_trim_sw gb_trim_sw}
+# top1, c3a and top2 need no trunk, but get one so that each pair of nodes carries the same wire
+set trunks {vssa bot1 shield top1 shield c3b shield c3a shield bot2 shield top2 shield vin_hold shield
+    vref1 vref2 bo_t1 bo_t2 bo_m bo_e g_rst gb_rst g_c3_share gb_c3_share g_trim_sw gb_trim_sw}
 
 set ports {vref1 vref2 vin_hold top1 bot1 top2 bot2 th1 th2 bo_t1 bo_t2 bo_m bo_e end_in vssa}
 
