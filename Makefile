@@ -9,7 +9,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 .PHONY: all netlists cosim test sim power-table crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -79,3 +79,35 @@ test: all
 
 clean:
 	rm -rf build
+
+# dac_core layout, drawn by its Magic script
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-drc layout-rules
+
+layout: build/layout/dac_core.gds
+
+# a Tcl error leaves magic reading stdin, so it gets /dev/null and the GDS must appear
+build/layout/dac_core.gds: layout/dac_core.tcl cells/dac_core.spice
+	rm -rf build/layout && mkdir -p build
+	$(MAGIC) layout/dac_core.tcl < /dev/null > build/layout.log 2>&1
+	test -f $@
+
+# the kit's KLayout deck on one thread; density waits for the whole macro
+layout-drc: build/layout/dac_core.gds
+	rm -rf build/drc/dac_core && mkdir -p build/drc
+	$(PYTHON_EXE) $(KLAYOUT_DRC) --path=$< --topcell=dac_core --run_dir=build/drc/dac_core \
+	  --mp=1 --no_density > build/drc/dac_core.log 2>&1 || { tail -5 build/drc/dac_core.log; exit 1; }
+	grep -x 'Number of DRC errors for maximum rule set: 0' build/drc/dac_core.log
+
+# the project's own measure of LU.b and the wide-line spaces
+layout-rules: build/layout/dac_core.gds
+	python3 tools/layout_rules.py --strict $<
+
+# picture for the layout note
+layout-png: build/layout/dac_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/dac_core_layout.png -r tools/layout_png.py
+	test -s doc/dac_core_layout.png

@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
-"""Types out xschem/dac_core.sch: unit capacitors, cth3 and the NMOS switches with their dummies."""
+"""Types out xschem/dac_core.sch: unit capacitors, cth3 and the NMOS switches with their dummies.
+
+The core is drawn (layout/dac_core.tcl), so its wire loads come from extraction and the sheet
+carries no estimates.
+"""
 
 import sys
 
 from xschem_sheet import Sheet
 
 UNIT = "25.8u"      # 1.003 pF cap_cmim
-HALF = "19.4u"      # cth3, about 0.565 pF: 2 Ch + plate load = threshold node load, set by the step-1 share
-BALANCE = "6.0u"    # about 0.054 pF on vbot1 for the buffer and comparator inputs on vtop1
+HALF = "18.65u"     # cth3, about 0.52 pF: 2 Ch + plate load = threshold node load, set on the drawn core by dac_share
+BALANCE = "6.5u"    # about 0.063 pF on vbot1 for the buffer and comparator inputs on vtop1, set by dac_share
 L_SWITCH = "0.45u"
 
 # a buffer output is a soft node at the break, so more than half of an output switch's channel
@@ -70,11 +74,6 @@ CAPACITORS = [
     ("bot1", "vssa", BALANCE, "matches vtop1's buf_mid and cmp_mid inputs"),
 ]
 
-# wire estimates, fF, from the planned core of about 150 um x 150 um
-WIRES = [("top1", 25), ("bot1", 25), ("top2", 25), ("bot2", 25), ("th1", 25), ("th2", 25),
-         ("c3a", 10), ("c3b", 10), ("end_in", 5), ("bo_t1", 20), ("bo_t2", 20), ("bo_m", 20),
-         ("bo_e", 20)]
-
 NODES = ["vref1", "vref2", "vin_hold", "top1", "bot1", "top2", "bot2", "th1", "th2",
          "bo_t1", "bo_t2", "bo_m", "bo_e", "end_in"]
 
@@ -122,11 +121,6 @@ def main(path):
         sheet.mos("n", f"M{name}_db", x + 300, y, b, f"gb_{control}", b, "vssa", node_dummy, L_SWITCH)
         if reason:
             sheet.text(reason, x + 40, y - 60)
-
-    # wire estimates
-    sheet.text("wire estimates for a 150 um core", -200, 1700)
-    for index, (net, femto) in enumerate(WIRES):
-        sheet.two_pin("capa.sym", f"name=Cw{index + 1} m=1 value={femto}f", index * 120, 1800, net, "vssa")
 
     sheet.write(path)
 
