@@ -64,7 +64,7 @@ power-table: all
 
 # the crossings that the sign-off corners leave out, outside CI (doc/crossings.md)
 CROSSINGS := ss_high_cold,sf_high_cold,ff_low_hot,ss_bcs,ff_wcs
-BLOCK_BENCHES := sample_switch dac_driver bias_check buffer_ac comparator_speed
+BLOCK_BENCHES := sample_switch dac_driver dac_share bias_check buffer_ac comparator_speed
 crossings: all
 	signoff sim -j 2 crossings/rutsar-crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim -j 2 crossings/rutsar-crossings.toml adc_dc --corner ss_high_cold,sf_high_cold,ff_low_hot \

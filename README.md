@@ -157,6 +157,32 @@ It also uses ngspice 45 with the IHP SG13G2 models under PDK_ROOT, xschem (netli
 schematics), Verilator through ngspice's vlnggen (the controller in d_cosim), Icarus Verilog
 (the controller's conversion check) and pytest.
 
+## Benches
+
+Each bench is a plain ngspice deck in benches/, except comparator_trim, which is the production
+trim procedure of trim/ driving ngspice. signoff/rutsar.toml and signoff/dac_core.toml run the
+benches of CI; crossings/rutsar-crossings.toml holds the crossing corners and the benches that
+run only by hand (`signoff sim crossings/rutsar-crossings.toml BENCH --corner tt`).
+
+| Bench | What it runs | Figures it prints | Rows, where it runs |
+|---|---|---|---|
+| adc_dc | whole circuit from zero supplies and a reset, two DC inputs of the sixteen (dc_group 1 to 8) | code_a, code_b, code_error_lsb | dc_codes, rate_5msps (fclk_mhz 40); CI, crossings |
+| adc_sine | whole circuit, eight conversions of a full-scale sine from power-up | code_error_lsb, power_mw | conversion_tt, power; CI, `make sim`, `make power-table` |
+| trim_mode | whole circuit in trim mode, trim words two codes either side of the nominal flip point | trim_span | trim_mode_decisions; CI |
+| cosim_probe | the controller in d_cosim through sg13g2_buf_2 and a dac_driver, bit order and echo | count_errors, echo_errors, driver_errors | cosim_bit_order; CI |
+| dac_settle | whole circuit on code paths that recycle every code at steps 1 to 3, with the recycle under test stretched for its final value | error_mv, copy_end_mv, source_shift_mv, join_mv, threshold_error_lsb, quarter_first_mv, quarter_steady_mv, gap_min_ns | reference_settling, threshold_accuracy; CI |
+| dac_share | the step-1 share on dac_core alone, buffer and comparator inputs as loads | upper_error_mv, lower_error_mv, mid_error_mv, mid_split_mv, quarter_error_mv | quarter_points (dac_core.toml); CI, crossings |
+| comparator_trim | trim procedure on three comparators, 20 mismatch samples, then the residual from -40 to 105 C at 0.2, 0.6 and 1.0 V | noise_sigma_mv, trim_word_N, offset_untrimmed_mv, offset_trimmed_mv, largest_trim_steps, largest_trim_residual_mv | comparator_offset, comparator_offset_untrimmed; CI |
+| comparator_noise | .noise of one comparator at its latch nodes, integrated over the decision time (an estimate) | t_int_ns, top_mhz, gain, density_nv, noise_mv | comparator_noise; CI |
+| comparator_speed | three comparators, decisions at 0.5 LSB after a hard decision of the other sign | decision_ns | crossings |
+| comparator_kick | one comparator 0.5 LSB from its threshold on 1 pF sources, the other two driven hard both ways | kick_mv, kick_during_mv, redrive_shift_mv, marginal_errors, driven_correct, supply_ua | by hand |
+| buffer_offset | one buffer, 20 mismatch samples at 0.2, 0.6 and 1.0 V | offset_mv, load_error_mv | buffer_offset; CI |
+| buffer_ac | the closed buffer by Tian's double injection at inn, on and idle, with the DAC and comparator loads | phase_margin_deg, crossover_mhz, phase_135_mhz, idle_phase_margin_deg, idle_crossover_mhz, input_cap_on_ff, input_cap_idle_ff | buffer_phase_margin, buffer_idle_phase_margin; CI, crossings |
+| buffer_step | buffer start-up from a supply ramp, wake-up steps up and down, idle tracking | startup_us, settle_error_mv and its parts, idle_track_mv, input_kick_mv, source_kick_mv, supply_idle_ua, supply_on_ua | by hand |
+| sample_switch | the sampling switch with its hold capacitor from a 1 kohm source, tracking and pedestal at 0.2, 0.6 and 1.0 V | track_tau_ns, track_error_mv, pedestal_mv, pedestal_low_mv, droop_uv_per_us | sample_pedestal; CI, crossings |
+| dac_driver | one level shifter and driver pair into a switch gate | guard_ns, energy_pj, static_na, switch_vtn_v, switch_vtp_v | switch_guard; CI, crossings |
+| bias_check | the bias block's branch currents | worst_error_pct, bias_power_mw | crossings |
+
 ## Layout of the repository
 
 | Path | Content |

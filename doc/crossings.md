@@ -3,8 +3,8 @@
 The sign-off corners move process, supplies, temperature and passives together. The crossings
 below pull them apart where a block could break: the level shifter against its strongest PMOS,
 fast and hot at low supply, and passives against transistors. They run outside CI with
-`make crossings`, from the configuration crossings/rutsar-crossings.toml, on the schematic
-netlists with nominal devices.
+`make crossings`, from the configuration crossings/rutsar-crossings.toml, with nominal devices,
+on the schematic netlists except where a section names the extracted dac_core.
 
 | Crossing | Process | VDDA | VDDD | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -32,6 +32,28 @@ run folder build/crossings/blocks, 2026-12-25, commit dba6635's circuit).
 Every block works at every crossing. The guard stays above the 1 ns that the drivers need,
 and the buffer's phase margin above 55 degrees. sample_switch's pedestal at sf_high_cold
 (-1.66 mV) is over the half LSB of the error budget, as at ff_cold (doc/failures/sample-pedestal-ff-cold.md).
+
+## Drawn DAC core
+
+dac_share, the step-1 share on the extracted dac_core alone, at every crossing (`signoff sim -j 2`
+on the crossing configuration with dac_core's layout key, run folder build/crossings/dac_share,
+2026-12-25, commit 694fd65's layout). The row quarter_points of signoff/dac_core.toml holds the
+worse quarter point to 1.18 mV; at the sign-off corners the signoff run of dac_core.toml gave
+0.57 / 0.87 / 0.65 / 0.54 mV at tt / ss_hot / ss_cold / ff_cold.
+
+| Figure (mV) | ss_high_cold | sf_high_cold | ff_low_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| upper quarter point error | -0.40 | 0.01 | -0.15 | -0.15 | -0.35 |
+| lower quarter point error | -0.02 | -0.25 | -1.20 | -1.49 | 0.27 |
+| mid error | -0.41 | 0.81 | 0.55 | 0.18 | 0.06 |
+| quarter_error_mv | 0.40 | 0.25 | 1.20 | 1.49 | 0.35 |
+
+The lower quarter point misses the row at ff_low_hot (1.20 mV) and ss_bcs (1.49 mV), the two
+crossings with bcs passives at 105 C. A likely cause is that the MIM units are at their smallest
+there, while the extracted wiring keeps one value and the switches' junctions grow with
+temperature, so the loads that cth3 and the vbot1 balance were set against take a larger share of
+the charge. No separate run has checked that reading. The miss is listed in signoff/pending under
+crossings and is not mended.
 
 ## Whole circuit
 
