@@ -412,5 +412,10 @@ while index lt 6
 end
 let gap_min_ns = 1e9 * vecmin(gaps)
 echo "gap_min_ns = $&gap_min_ns"
+
+* the recycled nodes for the datasheet's settling plot
+set wr_singlescale
+set wr_vecnames
+wrdata dac_nodes.txt v(th1) v(th2) v(top1) v(bot1) v(top2) v(bot2) v(done)
 .endc
 .end
