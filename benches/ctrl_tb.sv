@@ -426,6 +426,7 @@ module ctrl_tb;
   endtask
 
   real offsets[6];
+  real pulse_widths[4] = '{0.04, 0.4, 0.9, 1.3};
   int  expected_conversions;
 
   initial begin
@@ -472,6 +473,17 @@ module ctrl_tb;
       to_phase(1, offsets[(index + 2) % 6]);
       trim = 1'b0;
       await_count(conversions, 2, 24, "conversions after trim mode");
+    end
+
+    // trim pulses shorter than a clock
+    for (int index = 0; index < 24; index++) begin
+      set_input((90 + 41 * index) % 256);
+      await_count(conversions, 1, 20, "conversions before a trim pulse");
+      to_phase(1 + index % 8, offsets[index % 6]);
+      trim = 1'b1;
+      #(pulse_widths[index % 4] * half);
+      trim = 1'b0;
+      await_count(conversions, 2, 24, "conversions after a trim pulse");
     end
 
     if (strobes < 100) fail($sformatf("%0d trim-mode decisions strobed", strobes));
