@@ -78,7 +78,7 @@ module ctrl_reset_tb;
 
   always @(posedge done) strobes++;
 
-  // release phases after a rising edge, in ns: on either side of both edges and between them
+  // release phases after a rising edge (ns), near both edges and between them
   real release_offsets[10] = '{-0.001, 0.0, 0.001, 12.5, 24.999, 25.0, 25.001, 37.5, 49.0, 1.0};
 
   initial begin

@@ -43,8 +43,8 @@ module ctrl_tb;
       .dec_th2(model_th2)
   );
 
-  // The ideal comparators see equal inputs in trim mode and always decide low, so a seeded
-  // pattern stands in for their offset and noise while the trim switches are closed.
+  // the ideal comparators see equal inputs in trim mode and always decide low, so a seeded
+  // pattern stands in for their offset and noise while the trim switches are closed
   logic [15:0] lfsr = 16'hace1;
   logic [2:0]  offset_flip = 3'b000;
   logic        compare_clock;
@@ -372,7 +372,7 @@ module ctrl_tb;
       strobe_due = pin;
       check_half("trim fire", trim_reference(1'b1), 1'b0, '0);
     end else if (position == -1) begin
-      // reset and trim mode leave through track halves; a whole track starts a conversion
+      // reset and trim mode leave through track halves, and a whole track starts a conversion
       checks += 2;
       if (sw === track_reference(1'b1)) begin
         whole_track = track_first_half;
