@@ -112,6 +112,24 @@ module ctrl_reset_tb;
       end
     end
 
+    // trim mode held through a reset and its release, then a conversion
+    trim = 1'b1;
+    @(posedge clk);
+    #(HALF / 3.0) rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #(HALF / 2.0) rst_n = 1'b1;
+    repeat (6) @(posedge clk);
+    #(HALF / 2.0) trim = 1'b0;
+    begin
+      int first_strobe;
+      first_strobe = strobes;
+      repeat (20) @(posedge clk);
+      if (strobes < first_strobe + 2) begin
+        failures++;
+        $display("no conversion within 20 clocks of leaving trim mode at %0t", $time);
+      end
+    end
+
     $display("ctrl_reset_tb result: %0d clocks, %0d samples, %0d unknown, %0d failures",
              clocks, samples, unknown, failures);
     $finish;

@@ -78,11 +78,14 @@ module ctrl_tb;
     printed++;
   endfunction
 
-  // outputs move at clock edges alone
+  // outputs move at clock edges alone, or as the reset is applied
+  realtime reset_time = -1.0;
+
   always @(sw or done or code) begin
     real halves;
     halves = $realtime / half;
-    if (half > 0.0 && (halves - $floor(halves + 0.5) > 1.0e-6 || $floor(halves + 0.5) - halves > 1.0e-6))
+    if (half > 0.0 && $realtime != reset_time
+        && (halves - $floor(halves + 0.5) > 1.0e-6 || $floor(halves + 0.5) - halves > 1.0e-6))
       fail($sformatf("outputs moved away from a clock edge"));
   end
 
@@ -308,19 +311,20 @@ module ctrl_tb;
   endtask
 
   always @(posedge clk) begin
-    logic even_trim, fired_pin;
+    logic even_trim, fired_pin, in_reset;
     logic [2:0] decisions;
 
     // the even half decodes the mode registered at the edge before
     even_trim = trim_registered;
-    trim_registered = trim;
+    trim_registered = rst_n && trim;
+    in_reset = !rst_n;
     decisions = {dec_th2, dec_mid, dec_th1};
     fired_pin = strobe_due;
     strobe_due = 1'b0;
     #(PROBE);
     track_first_half = 1'b0;
 
-    if (!rst_n) begin
+    if (in_reset || !rst_n) begin
       position = -1;
       whole_track = 1'b0;
       check_half("reset", track_reference(1'b0), 1'b0, '0);
@@ -359,12 +363,15 @@ module ctrl_tb;
   end
 
   always @(negedge clk) begin
-    logic odd_trim, pin;
+    logic odd_trim, pin, in_reset;
     odd_trim = trim_registered;
     pin = trim;
+    in_reset = !rst_n;
     #(PROBE);
 
-    if (!rst_n) begin
+    if (in_reset || !rst_n) begin
+      position = -1;
+      whole_track = 1'b0;
       check_half("reset", track_reference(1'b0), 1'b0, '0);
     end else if (odd_trim) begin
       position = -1;
@@ -484,6 +491,18 @@ module ctrl_tb;
       #(pulse_widths[index % 4] * half);
       trim = 1'b0;
       await_count(conversions, 2, 24, "conversions after a trim pulse");
+    end
+
+    // reset applied at every clock of a conversion and released near both edges
+    for (int index = 0; index < 16; index++) begin
+      set_input((150 + 53 * index) % 256);
+      await_count(conversions, 1, 20, "conversions before a reset");
+      to_phase(1 + index % 8, offsets[(index + 2) % 6]);
+      reset_time = $realtime;
+      rst_n = 1'b0;
+      to_phase(1 + index % 3, offsets[index % 6]);
+      rst_n = 1'b1;
+      await_count(conversions, 2, 24, "conversions after a reset");
     end
 
     if (strobes < 100) fail($sformatf("%0d trim-mode decisions strobed", strobes));
