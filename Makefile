@@ -9,7 +9,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 .PHONY: all netlists cosim test sim power-table crossings clean
 
-all: netlists cosim layout
+all: netlists cosim layout extract
 
 netlists: $(NETLISTS)
 
@@ -86,7 +86,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-drc layout-rules
+.PHONY: layout layout-drc layout-rules extract
 
 layout: build/layout/dac_core.gds
 
@@ -106,6 +106,13 @@ layout-drc: build/layout/dac_core.gds
 # the project's own measure of LU.b and the wide-line spaces
 layout-rules: build/layout/dac_core.gds
 	python3 tools/layout_rules.py --strict $<
+
+# the whole-circuit decks take dac_core from its layout, with the wiring capacitance
+extract: build/extracted/dac_core.spice
+
+build/extracted/dac_core.spice: build/layout/dac_core.gds cells/dac_core.spice signoff/dac_core.toml
+	signoff extract signoff/dac_core.toml dac_core
+	test -s $@
 
 # picture for the layout note
 layout-png: build/layout/dac_core.gds

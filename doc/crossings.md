@@ -36,8 +36,9 @@ and the buffer's phase margin above 55 degrees. sample_switch's pedestal at sf_h
 ## Drawn DAC core
 
 dac_share, the step-1 share on the extracted dac_core alone, at every crossing (`signoff sim -j 2`
-on the crossing configuration with dac_core's layout key, run folder build/crossings/dac_share,
-2026-12-25, commit 694fd65's layout). The row quarter_points of signoff/dac_core.toml holds the
+on the crossing configuration with the netlist that `signoff extract` takes from dac_core's layout,
+run folder build/crossings/dac_share, 2026-12-25, commit 694fd65's layout; run again on the same
+day after the configuration changed from the layout key to that netlist, with the same figures). The row quarter_points of signoff/dac_core.toml holds the
 worse quarter point to 1.18 mV; at the sign-off corners the signoff run of dac_core.toml gave
 0.57 / 0.87 / 0.65 / 0.54 mV at tt / ss_hot / ss_cold / ff_cold.
 
