@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """rtl/ctrl.sv through the kit's OpenROAD flow, routed, then timed one corner at a time."""
 
+import math
 import os
 import re
 import shutil
@@ -71,6 +72,8 @@ def parse_sta(text):
             values[key] = float(fields[2])
         except ValueError:
             raise FlowError(f"no number in line from sta.tcl: {line!r}") from None
+        if not math.isfinite(values[key]):
+            raise FlowError(f"no finite number in line from sta.tcl: {line!r}")
     missing = [key for key in STA_KEYS if key not in values]
     if missing:
         raise FlowError(f"sta.tcl printed no {', '.join(missing)}")
