@@ -105,6 +105,15 @@ and comparator_speed's 10.4 ns give at tt. Every path launched by a register mee
 0.58 ns at the slow corner. This agrees
 with the rate_5msps row, which the whole circuit misses at 40 MHz.
 
+## Planted fault
+
+The fault gated_cmp_clk (tests/cases/ctrl_gated_cmp_clk.patch) gates cmp_clk from CLK instead
+of taking it from its own flop pair. Zero-delay simulation cannot tell the two apart, but the
+comparator clock then rises about 0.85 ns at the slow corner ahead of the latest switch control
+of the same edge. In a copy of the project with the patch applied, `python3 flow/ctrl_flow.py`
+printed switch_skew_ns = 0.989 (row switch_skew, at most 0.5 ns) and left the slack rows met.
+signoff's own fault run was not made, because it first runs every row of the configuration.
+
 ## Not covered
 
 The flow stops after routing and fill. The controller's GDS, KLayout DRC and LVS, and a
