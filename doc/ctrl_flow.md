@@ -49,10 +49,10 @@ both edges used, so most paths have half a period.
 | Constraint | Value | Reason |
 |---|---|---|
 | clock uncertainty | 0.2 ns setup, 0.05 ns hold | |
-| decisions dec_th1, dec_mid, dec_th2 | 20 ns late, 2 ns early, after the falling edge | the comparators fire on cmp_clk (sw[39]), which passes a kit buffer and a dac_driver whose slow make puts the comparator clock at mid-swing about 6 ns after the edge at ss_hot; a decision at 0.5 LSB takes 12.6 ns more (comparator_speed) |
+| decisions dec_th1, dec_mid, dec_th2 | 20 ns late, 2 ns early, after the falling edge | the comparators fire on cmp_clk (sw[39]), which passes a kit buffer and a dac_driver whose slow make puts the comparator clock at mid-swing about 6 ns after the edge at ss_hot. A decision at 0.5 LSB takes 12.6 ns more (comparator_speed). |
 | every output | within 2 ns of the edge that launched it | the whole-circuit decks run the controller with no delay of its own, so its clock-to-output delay is taken from the 20 ns in which a copy must settle |
 | output load | 20 fF | a kit buffer and its wire |
-| rst_n, trim | false path | rst_n is released through the rst_sync pair and every other flop holds its reset value until rst_ok rises; trim is registered once on each edge before any use |
+| rst_n, trim | false path | rst_n is released through the rst_sync pair and every other flop holds its reset value until rst_ok rises. trim is registered once on each edge before any use. |
 
 The 6 ns to the comparator clock comes from dac_driver's bench at ss_hot (make_ns 4.9 ns to
 the switch threshold and make_full_ns 7.4 ns to 2.8 V, `signoff sim signoff/rutsar.toml
@@ -102,13 +102,15 @@ corner.
 At 40 MHz every failing path starts at a decision input. A half is then 12.5 ns, less than the
 20 ns that a decision at 0.5 LSB takes at ss_hot, and less than the 15 ns or so that the driver
 and comparator_speed's 10.4 ns give at tt. Every path launched by a register meets 40 MHz, with
-0.58 ns at the slow corner. This agrees
-with the rate_5msps row, which the whole circuit misses at 40 MHz.
+0.58 ns at the slow corner. This agrees with the rate_5msps row, which the whole circuit
+misses at 40 MHz.
 
 ## Planted fault
 
 The fault gated_cmp_clk (tests/cases/ctrl_gated_cmp_clk.patch) gates cmp_clk from CLK instead
-of taking it from its own flop pair. Zero-delay simulation cannot tell the two apart, but the
+of taking it from its own flop pair. Zero-delay simulation cannot tell the two apart: a
+comparison by hand in Icarus, sampling the switch controls in the middle of 8000 halves with
+random decisions, trim changes and resets, found no difference. In the routed design the
 comparator clock then rises about 0.85 ns at the slow corner ahead of the latest switch control
 of the same edge. In a copy of the project with the patch applied, `python3 flow/ctrl_flow.py`
 printed switch_skew_ns = 0.989 (row switch_skew, at most 0.5 ns) and left the slack rows met.
