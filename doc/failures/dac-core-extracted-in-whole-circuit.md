@@ -12,12 +12,17 @@ schematic's estimated wire loads had been taken out when the layout landed.
 
 rutsar.toml is a configuration of kind models. There a cell's netlist comes from
 [library] schematic while the cell is listed in [library] cells, and the `layout` key of
-[[cell]] does not bring its extraction into the benches.
+[[cell]] does not bring its extraction into the benches. A cell reached through another
+cell's schematic (dac_core inside rutsar.spice) is taken from the schematics even when its
+own [[cell]] names a netlist.
 
 ## Fix
 
-dac_core leaves [library] cells and its [[cell]] takes
-`netlist = "build/extracted/dac_core.spice"`, which `make extract` (part of `make all`)
-writes with `signoff extract signoff/dac_core.toml dac_core`, the same extraction that
-dac_core.toml judges. The run folders' cells.spice now include that file. The crossing
-configuration got the same change, and its dac_share figures came out unchanged.
+`make extract` (part of `make all`) writes build/extracted/dac_core.spice with
+`signoff extract signoff/dac_core.toml dac_core`, the same extraction that dac_core.toml
+judges, and then build/extracted/rutsar.spice: rutsar.spice, sequencer.spice and the other
+cells' netlists with that extracted dac_core. In rutsar.toml dac_core leaves [library] cells,
+its [[cell]] takes the extracted netlist (dac_settle instantiates dac_core itself), and the
+[[cell]] rutsar takes build/extracted/rutsar.spice, so adc_sine, adc_dc and trim_mode hold
+the extracted core too. The run folders' cells.spice now include those files. The crossing
+configuration got the dac_core change, and its dac_share figures came out unchanged.
