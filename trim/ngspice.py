@@ -13,10 +13,12 @@ EDGE_NS = 0.7
 HIGH_NS = 24.3
 SAMPLE_NS = 24.5
 NOISE_STEP_NS = PERIOD_NS - EDGE_NS - HIGH_NS
-# rshunt keeps the floating hold node of a trim replay from stopping on "timestep too small"
-# (one sample in twenty with the integration capacitors); 1e12 ohm is far above any leakage here
 OPTIONS = ".options reltol=1e-4 method=gear rshunt=1e12"
 STOP_NS = 200000.0
+
+# keep the largest step at 1 ns, because with 5 ns two samples in twenty stopped on
+# "timestep too small" at node hold while the comparators integrated near balance
+MAX_STEP_NS = 1.0
 
 VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"error|abort|too small|singular|no such|in the past", re.IGNORECASE)
@@ -264,7 +266,7 @@ class NgspiceDevice(Device):
         names = [f"v(dec{k})[n]" for k in range(1, self.comparators + 1)]
         for _ in range(count):
             sample = FIRST_RISE_NS + self.clocks * PERIOD_NS + SAMPLE_NS
-            start = "resume" if self.running else f"tran 1n {STOP_NS}n 0 5n"
+            start = "resume" if self.running else f"tran 1n {STOP_NS}n 0 {MAX_STEP_NS}n"
             found = self.session.values("delete all", f"stop when time > {sample}n", start,
                                         "let n = length(time) - 1", "print time[n] " + " ".join(names))
             self.running = True

@@ -21,15 +21,15 @@ bench finishes sample 17 with a worst trimmed offset of 0.375 mV.
 
 ## Fix
 
-The comparator keeps 14 fF, and the trim device's options in trim/ngspice.py carry
-rshunt=1e12. Sample 17 ran through with it as above; the whole 20-sample run with the
-option is the sign-off run's comparator_trim.
+The comparator keeps 14 fF. The trim device's options in trim/ngspice.py carry
+rshunt=1e12, and its transients take a largest step of 1 ns instead of 5 ns. Only the
+simulator's step changed, so the circuit and the trim procedure are as before.
 
-## Still open
-
-The sign-off run of CI on 2026-12-24 (clean clone, all 20 samples at tt) stopped in
+The sign-off run of CI on 2026-12-24 (clean clone, all 20 samples at tt) had stopped in
 samples 5 and 6 on a too-small timestep at node hold, at 3.658 us and 1.508 us, with
-rshunt=1e12 in the options. The other 18 samples gave at most 0.78 mV trimmed. So
-rshunt does not remove the stop; the replays with a 1 ns largest step are the next
-thing to try on those two samples. comparator_offset stays in signoff/pending until
-all 20 samples run through.
+rshunt=1e12 already in the options, so rshunt alone does not remove the stop.
+With the 1 ns step, `signoff sim -j 1 signoff/rutsar.toml comparator_trim --corner tt
+--out build/runs/trim1_tt` (2026-12-25) ran all 20 samples through: offset_trimmed_mv
+from 0.275 to 0.78 mV (the worst in sample 4, against 1.5 mV), and offset_untrimmed_mv
+with a sigma of 1.18 mV. Samples 5 and 6 read 0.35 and 0.54 mV trimmed. A sample took
+150 to 210 CPU s.
