@@ -42,9 +42,10 @@ vw2 w2 0 pwl(0 0 {t_ramp} {b2_low*vddd} {t_word} {b2_low*vddd} {t_word + 1n} {b2
 vw1 w1 0 pwl(0 0 {t_ramp} {b1_low*vddd} {t_word} {b1_low*vddd} {t_word + 1n} {b1_high*vddd})
 vw0 w0 0 pwl(0 0 {t_ramp} {b0_low*vddd} {t_word} {b0_low*vddd} {t_word + 1n} {b0_high*vddd})
 
-* sparse KLU and reltol 1e-3 halve the run time; against reltol 1e-4 a tt conversion run gave
-* the same codes with every dac node within 0.5 mV (no .noise runs here)
-.option klu reltol=1e-3
+* keep reltol at 1e-4, because at 1e-3 the latch nodes near 3.3 V may err by a few mV, which
+* is more than 0.4 mV of offset brings them apart, and decisions near balance then alternated;
+* sparse KLU stays, since no .noise runs here
+.option klu reltol=1e-4
 
 * vbot1, vtop2, vbot2, the cth3 plates and end_in float in trim mode, and a tt run stopped on
 * a too-small timestep near 2 us; rshunt gives those nodes a path to ground

@@ -316,3 +316,37 @@ def test_report_with_missing_figures_fails(untrimmed, words, residuals):
 
     with pytest.raises(BenchError):
         report(0.3e-3, untrimmed, TrimResult(words, 204), residuals)
+
+
+def test_largest_code_residual_reads_only_away_from_the_trim_temperature():
+    from trim.bench import largest_code_residuals
+
+    residuals = [(27.0, 0.2, [2.0e-3, 0.1e-3, 0.0]), (27.0, 0.6, [0.0, -0.1e-3, 0.0]),
+                 (-40.0, 0.2, [0.0, -0.3e-3, 0.0]), (-40.0, 1.0, [0.0, -0.6e-3, 0.0]),
+                 (105.0, 0.6, [0.0, 0.5e-3, 0.0]), (105.0, 1.0, [0.0, 0.2e-3, 0.0])]
+    assert largest_code_residuals(1, residuals) == {-40.0: -0.6e-3, 105.0: 0.5e-3}
+    assert largest_code_residuals(0, residuals) == {-40.0: 0.0, 105.0: 0.0}
+
+
+@pytest.mark.parametrize("cold, hot, expected", [(-0.9e-3, 0.4e-3, "-0.9000"), (0.4e-3, -0.9e-3, "-0.9000"),
+                                                  (0.3e-3, 1.2e-3, "1.2000")])
+def test_report_prints_the_worst_of_the_largest_code_in_both_orders(cold, hot, expected):
+    from trim.bench import report
+    from trim.search import TrimResult
+
+    residuals = [(27.0, 0.6, [0.1e-3, 0.1e-3, 0.1e-3]), (-40.0, 0.6, [0.2e-3, cold, 0.2e-3]),
+                 (105.0, 0.6, [-0.2e-3, hot, 0.1e-3])]
+    lines = report(0.3e-3, [1e-3] * 3, TrimResult([30, 12, 35], 204), residuals)
+    assert f"offset_largest_code_mv = {expected}" in lines
+    assert "largest_trim_steps = 20" in lines
+
+
+def test_largest_code_without_a_second_temperature_fails():
+    from trim.bench import BenchError, largest_code_residuals, report
+    from trim.search import TrimResult
+
+    residuals = [(27.0, 0.6, [0.1e-3, 0.1e-3, 0.1e-3]), (27.0, 1.0, [0.2e-3, 0.1e-3, 0.1e-3])]
+    with pytest.raises(BenchError):
+        largest_code_residuals(0, residuals)
+    with pytest.raises(BenchError):
+        report(0.3e-3, [1e-3] * 3, TrimResult([30, 12, 35], 204), residuals)

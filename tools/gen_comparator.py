@@ -21,8 +21,24 @@ MNB  n vbn vbn vssa vssa 8u 4u 1 | tail reference, an eighth of MT
 MBC  p vcn ibias vdda vdda 4u 8u 1 | 1.25 uA into the cascode reference
 MC1  n vcn vcn vcm vssa 1u 10u 1 | upper cascode diode, d1 near 1.2 V
 MC0  n vcm vcm vssa vssa 2u 4u 1 | lower cascode diode
-MTP  p vtn ibias vdda vdda 2.4u 8u 1 | about 0.75 uA into the trim diode, 0.32 mV a unit
 MTD  n vtn vtn vssa vssa 16u 24u 32 | trim diode of 32 units, 25 nA a unit
+
+# trim reference from a quarter replica of the pair, so the trim step follows gm
+MRB  p gb ibias vdda vdda 4u 8u 1 | 1.25 uA down the replica gate ladder
+RRD  r gb ga vssa 1u 62u | 16 kohm, 20 mV between the replica gates, rppd for its low temperature coefficient
+MG1  n ga ga vssa vssa 1u 16u 1 | sets the replica gates near 1.3 V, the pair's own at 0.6 V inputs
+MRT  n rt vbn vssa vssa 16u 4u 2 | a quarter of MT, so the replica runs at the pair's current density
+MRP1 n r1 ga rt vssa 16u 1.25u 2 | a quarter of M1
+MRP2 n r2 gb rt vssa 16u 1.25u 2 | a quarter of M2, takes gm times 20 mV more than MRP1
+MQ1  p r1 r1 vdda vdda 4u 8u 1 | replica load diode
+MQ2  p r2 r1 vdda vdda 4u 8u 1 | copies MRP1's current into r2
+MQ3  p r2 r2 vdda vdda 2.4u 8u 1 | carries the difference, at MQ1's current density
+MTP  p vtn r2 vdda vdda 3.1u 8u 1 | about 0.75 uA at 27 C into the trim diode, 0.2 mV a unit
+
+# start-up of the trim diode, whose 3.5 pF of long gates MTP alone charges in about 5 us
+MKL  p kb ibias vdda vdda 0.5u 24u 1 | about 50 nA load on kb
+MKS  n kb vtn vssa vssa 4u 24u 8 | 8 trim units, 190 nA at the final vtn, so kb falls 45 mV below it
+MKB  n vdda kb vtn vssa 1u 2u 1 | charges vtn while kb is high, off by 0.7 V once settled
 
 # source followers, charge on inp and inn fixed by their own current
 MI1  p f1 ibias vdda vdda 28u 8u 2 | 8.75 uA, long so the follower currents match within 0.2%
@@ -118,6 +134,10 @@ def schematic():
             name, kind = fields[0], fields[1]
             if kind == "c":
                 sheet.cap_cmim(name, x, y, *fields[2:])
+            elif kind == "r":
+                plus, minus, body, width, length = fields[2:]
+                sheet.two_pin("sg13g2_pr/rppd.sym", f"name={name} w={width} l={length} model=rppd body={body} "
+                              "spiceprefix=X b=0 m=1", x, y, plus, minus)
             else:
                 sheet.mos(kind, name, x, y, *fields[2:])
             if note:
@@ -133,6 +153,9 @@ def spice():
             if fields[1] == "c":
                 name, _, plate, bottom, width, length = fields
                 out.append(f"X{name} {plate} {bottom} cap_cmim w={width} l={length} m=1")
+            elif fields[1] == "r":
+                name, _, plus, minus, body, width, length = fields
+                out.append(f"X{name} {plus} {minus} {body} rppd w={width} l={length} m=1 b=0")
             else:
                 name, kind, drain, gate, source, bulk, width, length, fingers = fields
                 model = "sg13_hv_nmos" if kind == "n" else "sg13_hv_pmos"

@@ -88,6 +88,20 @@ def largest_trim(words, residuals):
     return index, steps[index], residual
 
 
+def largest_code_residuals(index, residuals, trim_temperature=TRIM_TEMPERATURE):
+    """Worst residual of one comparator at each temperature other than the trim temperature."""
+    found = {}
+    for temperature, _, values in residuals:
+        if temperature == trim_temperature:
+            continue
+        value = values[index]
+        if temperature not in found or abs(value) > abs(found[temperature]):
+            found[temperature] = value
+    if not found:
+        raise BenchError(f"no residual away from the trim temperature of {trim_temperature:g} C")
+    return found
+
+
 def run(folder, header, netlist, vdd, vddd, seed):
     spiceinit(folder)
     sigma = noise_sigma(folder, header, netlist)
@@ -146,6 +160,13 @@ def report(sigma, untrimmed, result, residuals):
     lines.append(f"# largest trim: comparator {index + 1} at code {result.words[index]}")
     lines.append(f"largest_trim_steps = {steps}")
     lines.append(f"largest_trim_residual_mv = {residual * 1e3:.4f}")
+
+    # the trim step follows the pair's gm, so a large code should hold away from 27 C too
+    away = largest_code_residuals(index, residuals)
+    for temperature in sorted(away):
+        lines.append(f"# largest trim at {temperature:g} C: {away[temperature] * 1e3:+.4f} mV")
+    worst = max(away.values(), key=abs)
+    lines.append(f"offset_largest_code_mv = {worst * 1e3:.4f}")
     return lines
 
 
