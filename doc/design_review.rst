@@ -104,8 +104,11 @@ not been made yet says so.
    * - S2
      - Routed skew between controller outputs can eat the 1 ns guard.
      - serious
-     - Outputs come straight from registers with no logic after them.
-     - Routed skew against the guard in ``ctrl_flow``, not built yet.
+     - Outputs come straight from registers with no logic after them. Each switch control
+       is the exclusive-or of a rising-edge and a falling-edge flop (doc/ctrl_flow.md).
+     - ``ctrl_flow`` prints the largest routed skew between the switch controls, held to
+       0.5 ns by the row switch_skew so that the drivers' 1.5 ns or more of break-to-make
+       keeps the 1 ns guard: 0.27 ns (signoff sim, build/runs/ctrl_flow, 2026-12-25).
    * - S3
      - ``dac_settle`` could take a frozen, unsettled node as its final value.
      - serious
@@ -149,10 +152,14 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
    * - B3
      - buf_end's 43 fF of non-bootstrapped input dropped the kept end 1.5 LSB at step 2.
      - serious
-     - Open. A bootstrapped cascode held 2.4 fF above 0.4 V but ran out of headroom near
-       0.2 V. A separate buf_end cell with two thirds of the pair's overlap (30 fF against
-       43.6 fF) met phase margin and offset but settled worse and did not lower the join in
-       dac_settle, and was not adopted (doc/failures/buffer-end-narrow-pair.md).
+     - Open. The join moves the kept end by about the gate step times the capacitance that
+       the loop does not bootstrap over the node's capacitance: 100 mV x 55 fF / 1.04 pF is
+       5.4 mV, against 0.4 mV in the budget. Of buf_end's 43.6 fF most is the gate-drain
+       overlap of its 240 um PMOS pair. A bootstrapped cascode held 2.4 fF above 0.4 V but
+       ran out of headroom near 0.2 V and was dropped. A separate buf_end cell with two thirds
+       of the pair's overlap (30 fF against 43.6 fF) met phase margin and offset but settled
+       worse and did not lower the join in dac_settle, and was not adopted
+       (doc/failures/buffer-end-narrow-pair.md).
      - ``dac_settle`` ``join_mv`` (0.4 mV): 5.41 / 4.25 / 4.46 / 6.62 mV at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of 42b765f, 2026-12-24); not met
    * - B4
      - Threshold errors built up unseen: at step 3 the mid sat 3.6 LSB low and a code came
