@@ -52,24 +52,25 @@ The same hand deck on the new cell gave:
 
 ## Result
 
-The benches were run on the new cell at tt on 2026-12-25 with `signoff sim -j 4
-signoff/rutsar.toml BENCH --corner tt --out build/runs/NAME`. comparator_speed is not a
-bench of signoff/rutsar.toml, so its deck was run by hand with ngspice on the header and
-cells of the comparator_noise run.
+The benches were run on the new cell on 2026-12-25 with `signoff sim -j 1 CONFIG BENCH
+--corner C --out build/runs/NAME`: comparator_trim at tt with 20 samples (ctrim_tt_b),
+comparator_noise at the four corners (cnoise_b), trim_mode at tt on the extracted dac_core
+(trim_ext_tt), and comparator_speed at tt from crossings/rutsar-crossings.toml (cspeed_tt_b).
 
 | Figure | Former cell | New cell | Run |
 |---|---|---|---|
-| offset_trimmed_mv, worst of 20 samples (at most 1.5 mV) | 0.78 mV | 0.525 mV (sample 8) | ctrim_tt_a |
-| offset_largest_code_mv, worst of 20 samples | 1.22 mV | 0.525 mV (sample 8, code 17, 105 C) | ctrim_tt_a |
-| offset_untrimmed_mv, sigma of 20 samples (comparator 1) | 1.18 mV | 1.96 mV | ctrim_tt_a |
-| noise_mv (at most 0.5 mV) | 0.23 mV | 0.232 mV | cnoise_tt_a |
-| decision_ns at 0.5 LSB, no wrong or missing decision | 10.4 ns | 10.42 ns | cspeed_tt_a (by hand) |
+| offset_trimmed_mv, worst of 20 samples (at most 1.5 mV) | 0.78 mV | 0.525 mV (sample 8) | ctrim_tt_b |
+| offset_largest_code_mv, worst of 20 samples | 1.22 mV | 0.525 mV (sample 8, code 17, 105 C) | ctrim_tt_b |
+| offset_untrimmed_mv, sigma of 20 samples (comparator 1) | 1.18 mV | 1.96 mV | ctrim_tt_b |
+| noise_mv (at most 0.5 mV) | 0.23 mV | 0.232 / 0.277 / 0.195 / 0.191 mV at tt / ss_hot / ss_cold / ff_cold | cnoise_b |
+| decision_ns at 0.5 LSB, no wrong or missing decision | 10.4 ns | 10.42 ns, no error | cspeed_tt_b |
+| trim_span of trim_mode (at least 1) | 0.43 | 1 | trim_ext_tt |
 
 The former cell's offsets come from the run of the 1 ns largest step
 (doc/failures/comparator-trim-timestep.md), its largest-code residual from the failing
 case above, and its noise and decision time from the README's block table.
 
-In ctrim_tt_a the comparator with the largest trim of each sample moved by at most
+In ctrim_tt_b the comparator with the largest trim of each sample moved by at most
 0.2 mV between 27 C and 105 C at 0.6 V. Sample 8 (code 17, 15 steps) went from +0.20 to
 +0.40 mV, sample 14 (code 13, 19 steps) from +0.20 to +0.30 mV, and sample 16 (code 59,
 27 steps) stayed at 0.00 mV. The 19 comparators of the run with at least 8 steps of trim
