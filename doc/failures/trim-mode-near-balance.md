@@ -37,6 +37,9 @@ clocks comes from the whole circuit in trim mode, not from the comparator.
 
 ## Fix
 
-Open. trim_mode_decisions stays in signoff/pending with 0.43. The next runs to make are
-the whole circuit in trim mode with the comparator inputs and the controller's switch
-controls saved, to find what moves on alternate clocks.
+trim_mode had run at reltol 1e-3, under which the latch nodes near 3.3 V may err by a few
+millivolts, more than 0.4 mV of offset brings them apart. The deck went back to reltol 1e-4
+together with the replica-biased trim reference (doc/failures/comparator-trim-temperature.md),
+and trim_mode on the extracted dac_core then gave a trim_span of 1 at tt (signoff sim,
+build/runs/trim_ext_tt, 2026-12-25). The two changes were not run apart, so this note does
+not say which of them removed the alternation.
