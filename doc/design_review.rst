@@ -200,14 +200,20 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
      - minor
      - trim_mode now sets every word two codes either side of the nominal flip point (30
        and 34).
-     - ``trim_mode_decisions``: 0.43 at tt (sign-off run of a clean clone of 42b765f, 2026-12-24), not met: at code 34 the decisions alternate (doc/failures/trim-mode-near-balance.md)
+     - ``trim_mode_decisions``: 0.43 at tt in the sign-off run of 42b765f, where the
+       decisions at code 34 alternated; 1 at tt after the deck went back to reltol 1e-4 with
+       the replica-biased trim (signoff sim, build/runs/trim_ext_tt, 2026-12-25;
+       doc/failures/trim-mode-near-balance.md)
    * - B9
      - comparator_trim reported the untrimmed offset of comparator 1 only.
      - minor
      - All three are printed (``offset_untrimmed_1_mv`` to ``_3_mv``); the sigma row keeps
        comparator 1 because it takes one value a sample.
-     - ``comparator_trim`` in the sign-off run of 42b765f: the three are printed in 18 samples;
-       samples 5 and 6 stopped on a too-small timestep (doc/failures/comparator-trim-timestep.md).
+     - ``comparator_trim``: the three are printed in all 20 samples at tt, sigma 1.96 / 1.14 /
+       1.64 mV, with every trimmed offset within 0.525 mV and the largest code's residual
+       away from 27 C printed as offset_largest_code_mv (signoff sim, build/runs/ctrim_tt_b,
+       2026-12-25). The 1 ns largest step ended the timestep stops of samples 5 and 6
+       (doc/failures/comparator-trim-timestep.md).
    * - B10
      - vin_hold sat 0.96 mV below the source after the sampling edge.
      - minor
