@@ -1,0 +1,1 @@
+"""Real-number model of rutsar and its adc_sndr bench."""
