@@ -6,7 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from trim.ngspice import SimulationError, environment, header_without_temperature, spiceinit
+from trim.bench import offsets
+from trim.ngspice import (NgspiceDevice, Session, SimulationError, environment,
+                          header_without_temperature)
+from trim.search import ZERO_TRIM
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -19,6 +22,10 @@ BUFFERS = ("buf_th1", "buf_th2", "buf_mid", "buf_end")
 # the balance sweep covers the trim range and the widest offset with room to spare
 SWEEP_HALF_WIDTH = 0.03
 SWEEP_STEP = 0.00025
+
+# noise-free bisection about the balance, 0.05 mV wide at its end, with trim/'s fallbacks beyond
+ANCHOR_LEVEL = 0.6
+ANCHOR_WINDOW = (1.6e-3, 6)
 
 BOLTZMANN = 1.380649e-23
 HOLD_FARAD = 1.0e-12
@@ -69,41 +76,51 @@ def deck_head(title, header, netlist, celsius):
             + f"\n.temp {celsius}\n.include {netlist}\n")
 
 
-def comparator_deck(header, netlist, vdd, vddd, temperatures):
-    """Three comparators held in reset, balanced by a sweep of inp - inn at each level.
+def balance_tables(folder, deck, vdd, vddd, celsius, comparators=3):
+    """Offset of every trim code at each level from a DC balance, clock low.
 
-    In reset the clamp devices carry nothing, so the currents of the cascodes
-    into o1 and o2 are the currents that the latch integrates. The sweep is run
+    In reset the clamp devices carry nothing, so the cascode currents into o1
+    and o2 are the currents that the latch integrates. Each reference is swept
     at trim code 32, and every other code follows by adding the trim slices'
     currents, which each flow into d1 or into vdda from a long current source.
     """
-    lines = [deck_head("comparator balance", header, netlist, temperatures[0]),
-             f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}", "vclk clk 0 0",
-             "vd d 0 0", "vcm cm 0 0.6", "einp inp cm d 0 1",
-             f"von on 0 {vddd}", "voff off 0 0"]
-    for k in range(1, 4):
-        lines += [f"ibias{k} ib{k} 0 5u",
-                  f"xcmp{k} inp cm clk on off off off off off dec{k} ib{k} vdda vddd 0 comparator"]
-    lines += ["", ".options reltol=1e-6 abstol=1e-15", ".control", "set num_threads=1"]
-    currents = [f"@n.xcmp{k}.xmn{n}.nsg13_hv_nmos[ids]" for k in range(1, 4) for n in (5, 6)]
-    slices = [f"@n.xcmp{k}.xmd{b}.nsg13_hv_nmos[ids]" for k in range(1, 4) for b in range(7)]
-    lines.append("save " + " ".join(currents + slices))
-    for t, celsius in enumerate(temperatures):
-        lines.append(f"option temp={celsius}")
+    session = Session(deck, folder, Path(folder) / f"balance_{celsius:g}.log")
+    try:
+        lines = [f"option temp={celsius}", "alter vtrimgate dc=0", f"alter vrefgate dc={vdd}"]
+        for k in range(1, comparators + 1):
+            lines.append(f"alter enoise{k} gain=0")
+            lines += [f"alter vt{k}b{b} dc={vddd if b == 5 else 0}" for b in range(6)]
+        session.command(*lines)
+        tables = {}
         for l, level in enumerate(LEVELS):
-            lines += [f"alter vcm dc={level}",
-                      f"dc vd {-SWEEP_HALF_WIDTH} {SWEEP_HALF_WIDTH} {SWEEP_STEP}"]
-            for k in range(1, 4):
-                lines.append(f"let di{k} = @n.xcmp{k}.xmn5.nsg13_hv_nmos[ids]"
-                             f" - @n.xcmp{k}.xmn6.nsg13_hv_nmos[ids]")
-            lines.append(f"wrdata balance_{t}_{l}.txt di1 di2 di3")
-            lines.append("op")
-            for k in range(1, 4):
-                for b in range(7):
-                    lines.append(f"let slice_{t}_{l}_{k}_{b} = @n.xcmp{k}.xmd{b}.nsg13_hv_nmos[ids]")
-                    lines.append(f"print slice_{t}_{l}_{k}_{b}")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+            session.command(f"alter vlevel dc={level}",
+                            *[f"alter vref{k} dc={level}" for k in range(1, comparators + 1)])
+            for k in range(1, comparators + 1):
+                name = f"balance_{celsius:g}_{l}_{k}.txt"
+                session.command(
+                    f"save @n.xcmp{k}.xmn5.nsg13_hv_nmos[ids] @n.xcmp{k}.xmn6.nsg13_hv_nmos[ids]",
+                    f"dc vref{k} {level - SWEEP_HALF_WIDTH} {level + SWEEP_HALF_WIDTH} {SWEEP_STEP}",
+                    f"let di = @n.xcmp{k}.xmn5.nsg13_hv_nmos[ids] - @n.xcmp{k}.xmn6.nsg13_hv_nmos[ids]",
+                    f"wrdata {name} di", "destroy all")
+                path = Path(folder) / name
+                if not path.exists():
+                    raise BlockError(f"the balance sweep wrote no {name}")
+                data = np.loadtxt(path, ndmin=2)
+                if data.shape[1] != 2 or len(data) < 10:
+                    raise BlockError(f"{name} is not one swept column")
+
+                # inp - inn rises as the reference falls
+                difference = data[::-1, 1]
+                sweep = level - data[::-1, 0]
+                found = session.values("op", *[f"print @n.xcmp{k}.xmd{b}.nsg13_hv_nmos[ids]"
+                                               for b in range(7)])
+                slices = [found.get(f"@n.xcmp{k}.xmd{b}.nsg13_hv_nmos[ids]") for b in range(7)]
+                if None in slices:
+                    raise BlockError(f"comparator {k}: the operating point printed no slice current")
+                tables[(k, l)] = thresholds_from_balance(sweep, difference, slices)
+        return tables
+    finally:
+        session.close()
 
 
 def thresholds_from_balance(sweep, difference, slices):
@@ -124,32 +141,43 @@ def thresholds_from_balance(sweep, difference, slices):
     return table
 
 
-def comparator_tables(folder, header, netlist, vdd, vddd, corner_celsius):
+def comparator_tables(folder, header, netlist, vdd, vddd, corner_celsius, seed):
+    """Threshold tables of the three comparators at the trim temperature and the corner.
+
+    The DC balance leaves out the latch, whose own mismatch moved the offset by
+    up to 0.9 mV against the transient bisection while the trim steps agreed,
+    so every table is moved onto a noise-free transient bisection at code 32
+    and 0.6 V made on the same deck. Returns the tables and those moves.
+    """
     temperatures = [TRIM_CELSIUS]
     if corner_celsius != TRIM_CELSIUS:
         temperatures.append(corner_celsius)
-    values = run_deck(folder, "comparator_balance",
-                      comparator_deck(header, netlist, vdd, vddd, temperatures))
-    tables = {}
-    for t, celsius in enumerate(temperatures):
-        for l in range(len(LEVELS)):
-            path = Path(folder) / f"balance_{t}_{l}.txt"
-            if not path.exists():
-                raise BlockError(f"the balance sweep wrote no {path.name}")
-            data = np.loadtxt(path, ndmin=2)
-            if data.shape[1] != 6 or len(data) < 10:
-                raise BlockError(f"{path.name} is not three swept columns")
+    device = NgspiceDevice(folder, header, netlist, vdd, vddd, 0.0, noise_clocks=1, seed=seed,
+                           temperature=TRIM_CELSIUS)
+    tables, moves = {}, {}
+    middle = LEVELS.index(ANCHOR_LEVEL)
+    try:
+        for t, celsius in enumerate(temperatures):
+            balance = balance_tables(folder, device.deck, vdd, vddd, celsius)
+            if celsius != device.temperature:
+                device.set_temperature(celsius)
+            device.set_level(ANCHOR_LEVEL)
+            device.set_trim([ZERO_TRIM] * device.comparators)
+            centres = [balance[(k, middle)][ZERO_TRIM] for k in range(1, 4)]
+            anchors = offsets(device, ANCHOR_WINDOW, centres)
             for k, name in enumerate(COMPARATORS, start=1):
-                slices = [require(values, f"slice_{t}_{l}_{k}_{b}", "comparator_balance")
-                          for b in range(7)]
-                sweep = data[:, 2 * (k - 1)]
-                difference = data[:, 2 * k - 1]
-                tables[(name, t, l)] = thresholds_from_balance(sweep, difference, slices)
+                move = anchors[k - 1] - centres[k - 1]
+                moves[(name, t)] = move
+                for l in range(len(LEVELS)):
+                    tables[(name, t, l)] = [value + move for value in balance[(k, l)]]
+    finally:
+        device.close()
     if len(temperatures) == 1:
         for name in COMPARATORS:
+            moves[(name, 1)] = moves[(name, 0)]
             for l in range(len(LEVELS)):
                 tables[(name, 1, l)] = tables[(name, 0, l)]
-    return tables
+    return tables, moves
 
 
 def comparator_noise(folder, header, netlist, celsius, tag):

@@ -48,11 +48,11 @@ def sndr_db(codes, cycles=CYCLES):
     return 10 * math.log10(signal / rest)
 
 
-def parameters(folder, header, netlist, vdd, vddd, celsius):
+def parameters(folder, header, netlist, vdd, vddd, celsius, seed):
     """Run the block simulations and return the model's parameters by name."""
     values = {"trim_celsius": blocks.TRIM_CELSIUS, "corner_celsius": celsius}
 
-    tables = blocks.comparator_tables(folder, header, netlist, vdd, vddd, celsius)
+    tables, moves = blocks.comparator_tables(folder, header, netlist, vdd, vddd, celsius, seed)
     noise_trim = blocks.comparator_noise(folder, header, netlist, blocks.TRIM_CELSIUS, "trim")
     noise_corner = (noise_trim if celsius == blocks.TRIM_CELSIUS
                     else blocks.comparator_noise(folder, header, netlist, celsius, "corner"))
@@ -91,7 +91,7 @@ def parameters(folder, header, netlist, vdd, vddd, celsius):
     values.update({"sampler.pedestal_low": low, "sampler.pedestal_middle": middle,
                    "sampler.pedestal_high": high,
                    "sampler.ktc_sigma": blocks.ktc_sigma(celsius)})
-    return values, tables, share
+    return values, tables, moves, share
 
 
 def write_parameters(path, values):
@@ -102,7 +102,7 @@ def write_parameters(path, values):
 
 def run(folder, header, netlist, vdd, vddd, celsius, seed):
     spiceinit(folder)
-    values, tables, share = parameters(folder, header, netlist, vdd, vddd, celsius)
+    values, tables, moves, share = parameters(folder, header, netlist, vdd, vddd, celsius, seed)
     parameter_file = folder / "model_parameters.txt"
     write_parameters(parameter_file, values)
     binary = build(folder / "model_build")
@@ -118,10 +118,10 @@ def run(folder, header, netlist, vdd, vddd, celsius, seed):
     finally:
         process.close()
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
-    return values, tables, share, result, codes
+    return values, tables, moves, share, result, codes
 
 
-def report(values, tables, share, result, codes):
+def report(values, tables, moves, share, result, codes):
     sndr = sndr_db(codes)
     lines = [f"sndr_db = {sndr:.3f}", f"enob = {(sndr - 1.76) / 6.02:.3f}",
              f"trim_clocks = {result.clocks}"]
@@ -130,6 +130,7 @@ def report(values, tables, share, result, codes):
         lines.append(f"trim_word_{index} = {word}")
         lines.append(f"offset_untrimmed_{index}_mv = {tables[(name, 0, middle)][32] * 1e3:.4f}")
         lines.append(f"offset_trimmed_{index}_mv = {tables[(name, 1, middle)][word] * 1e3:.4f}")
+        lines.append(f"latch_move_{index}_mv = {moves[(name, 0)] * 1e3:.4f}")
     lines.append(f"noise_trim_mv = {values['cmp_th1.noise_trim'] * 1e3:.4f}")
     lines.append(f"noise_corner_mv = {values['cmp_th1.noise_corner'] * 1e3:.4f}")
     for name in blocks.BUFFERS:

@@ -1,0 +1,144 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from model import blocks
+from model.device import ModelDevice, ModelError, ModelProcess, build
+from model.sndr import SAMPLES, CYCLES, BenchError, sine_inputs, sndr_db, write_parameters
+from trim.search import trim_search
+
+DC_CODES = (1, 14, 17, 45, 62, 65, 110, 113, 126, 129, 162, 190, 193, 238, 241, 254)
+LSB = 0.8 / 256
+STEP = 0.24e-3
+
+
+def quantised(values, bits=8):
+    return np.clip(np.floor((values - 0.2) / 0.8 * 2 ** bits), 0, 2 ** bits - 1)
+
+
+def test_sndr_of_an_ideal_quantiser():
+    # 6.02 N + 1.76 dB less the 0.5 dB below full scale
+    found = sndr_db(quantised(sine_inputs()))
+    assert found == pytest.approx(6.02 * 8 + 1.76 - 0.5, abs=0.4)
+    assert sndr_db(quantised(sine_inputs(), bits=6)) == pytest.approx(6.02 * 6 + 1.76 - 0.5, abs=0.4)
+
+
+def test_sndr_of_a_known_noise():
+    k = np.arange(SAMPLES)
+    signal = 100 * np.sin(2 * np.pi * CYCLES * k / SAMPLES)
+    noise = np.random.default_rng(5).normal(0, 1, SAMPLES)
+    expected = 10 * math.log10(100 ** 2 / 2)
+    assert sndr_db(signal + noise) == pytest.approx(expected, abs=0.6)
+    assert sndr_db(signal + 2 * noise) == pytest.approx(expected - 6.02, abs=0.6)
+
+
+def test_sndr_counts_a_harmonic_and_refuses_a_bad_record():
+    k = np.arange(SAMPLES)
+    signal = np.sin(2 * np.pi * CYCLES * k / SAMPLES)
+    third = 0.1 * np.sin(2 * np.pi * (3 * CYCLES % SAMPLES) * k / SAMPLES)
+    assert sndr_db(signal + third) == pytest.approx(20.0, abs=0.01)
+    with pytest.raises(BenchError):
+        sndr_db([1, 2, 3])
+    with pytest.raises(BenchError):
+        sndr_db(np.zeros(SAMPLES))
+
+
+def test_thresholds_from_a_linear_balance():
+    # 0.1 uA/mV through zero offset, slices of 24 nA a unit and a balanced code 32
+    sweep = np.linspace(-0.03, 0.03, 241)
+    slices = [24e-9 * 2 ** b for b in range(6)] + [24e-9 * 32]
+    difference = 1e-4 * sweep + slices[5] - slices[6]
+    table = blocks.thresholds_from_balance(sweep, difference, slices)
+    assert table[32] == pytest.approx(0.0, abs=1e-7)
+    assert table[33] == pytest.approx(-0.24e-3, rel=1e-3)
+    assert table[0] == pytest.approx(32 * 0.24e-3, rel=1e-3)
+    assert table[63] == pytest.approx(-31 * 0.24e-3, rel=1e-3)
+
+    # a 1 mV offset moves every code by exactly that
+    shifted = blocks.thresholds_from_balance(sweep + 1e-3, difference, slices)
+    assert shifted[17] - table[17] == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_thresholds_refuse_a_falling_or_short_sweep():
+    sweep = np.linspace(-0.03, 0.03, 241)
+    slices = [24e-9 * 2 ** b for b in range(6)] + [24e-9 * 32]
+    with pytest.raises(blocks.BlockError):
+        blocks.thresholds_from_balance(sweep, -1e-4 * sweep, slices)
+    with pytest.raises(blocks.BlockError):
+        blocks.thresholds_from_balance(sweep, 1e-6 * sweep, slices)
+
+
+def ideal_parameters(offsets=(0.0, 0.0, 0.0)):
+    values = {"trim_celsius": 27.0, "corner_celsius": 27.0, "sampler.pedestal_low": 0.0,
+              "sampler.pedestal_middle": 0.0, "sampler.pedestal_high": 0.0,
+              "sampler.ktc_sigma": 0.0, "dac.vref1": 1.0, "dac.vref2": 0.2,
+              "dac.c_threshold": 1.0, "dac.c_bridge": 0.5, "dac.c_plate": 0.0,
+              "dac.mid_weight": 0.5, "dac.upper_shift": 0.0, "dac.lower_shift": 0.0,
+              "dac.mid_shift": 0.0, "dac.mid_split": 0.0, "buf_end.join": 0.0}
+    for name in blocks.BUFFERS:
+        for part in ("offset_low", "offset_middle", "offset_high", "residual", "copy_end"):
+            values[f"{name}.{part}"] = 0.0
+    for name, offset in zip(blocks.COMPARATORS, offsets):
+        values[f"{name}.noise_trim"] = 0.0
+        values[f"{name}.noise_corner"] = 0.0
+        for level in range(3):
+            for code in range(64):
+                values[f"{name}.offset_trim.{level}.{code}"] = offset + (32 - code) * STEP
+                values[f"{name}.offset_corner.{level}.{code}"] = offset + (32 - code) * STEP
+    return values
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    return build(tmp_path_factory.mktemp("model") / "build")
+
+
+def start(binary, tmp_path, values):
+    write_parameters(tmp_path / "parameters.txt", values)
+    process = ModelProcess(binary, tmp_path / "parameters.txt", 1, tmp_path / "model.log")
+    process.send("words 32 32 32")
+    return process
+
+
+def test_ideal_model_converts_the_sixteen_inputs(binary, tmp_path):
+    process = start(binary, tmp_path, ideal_parameters())
+    try:
+        codes = process.convert([0.2 + (n + 0.5) * LSB for n in DC_CODES])
+        ramp = process.convert([0.2 + (n + 0.5) * LSB for n in range(256)])
+    finally:
+        process.close()
+    assert codes == list(DC_CODES)
+    assert ramp == list(range(256))
+
+
+def test_a_comparator_offset_moves_its_decisions(binary, tmp_path):
+    # cmp_mid 2 LSB high: 129.5 LSB falls below it at step 1, 130.5 LSB at step 4
+    process = start(binary, tmp_path, ideal_parameters((0.0, 2 * LSB, 0.0)))
+    try:
+        codes = process.convert([0.2 + 129.5 * LSB, 0.2 + 130.5 * LSB, 0.2 + 131.5 * LSB])
+    finally:
+        process.close()
+    assert codes == [127, 129, 131]
+
+
+def test_trim_on_the_model_finds_each_flip(binary, tmp_path):
+    # offsets of +2.0, -1.0 and +0.5 mV cross zero between codes 40 and 41, 27 and 28, 34 and 35
+    process = start(binary, tmp_path, ideal_parameters((2.0e-3, -1.0e-3, 0.5e-3)))
+    try:
+        device = ModelDevice(process)
+        result = trim_search(device, level=0.6)
+    finally:
+        process.close()
+    assert result.words == [40, 27, 34]
+    assert result.clocks == 6 * (32 + 2)
+
+
+def test_a_missing_parameter_stops_the_model(binary, tmp_path):
+    values = ideal_parameters()
+    del values["dac.mid_weight"]
+    with pytest.raises(ModelError):
+        start(binary, tmp_path, values)
