@@ -309,3 +309,191 @@ def sampler_pedestal(folder, header, netlist, celsius):
 
 def ktc_sigma(celsius):
     return math.sqrt(BOLTZMANN * (celsius + 273.15) / HOLD_FARAD)
+
+
+# dac_core's switch pins in port order, each with its bit of the controller's switch vector
+SWITCH_BITS = (("rst", 1), ("r_top1", 2), ("r_bot1", 3), ("x_th1", 4), ("x_th2", 5),
+               ("mid_short", 6), ("c3_share", 7), ("c3_short", 8), ("pa_ref", 9),
+               ("pa_top1", 10), ("pa_top2", 11), ("pb_ref", 12), ("pb_bot2", 13), ("pb_bot1", 14),
+               ("t1_top1", 19), ("t1_bot1", 20), ("t1_top2", 21), ("t1_bot2", 22),
+               ("t2_top1", 23), ("t2_bot1", 24), ("t2_top2", 25), ("t2_bot2", 26),
+               ("m_top2", 27), ("m_bot2", 28), ("m_th1", 29), ("m_th2", 30),
+               ("e_top1", 31), ("e_bot1", 32), ("e_th1", 33), ("e_th2", 34),
+               ("es_top2", 35), ("es_bot2", 36), ("es_rest", 37), ("trim_sw", 38))
+ENABLE_BITS = {"buf_th1": 15, "buf_th2": 16, "buf_mid": 17, "buf_end": 18}
+BUFFER_PORTS = {"buf_th1": ("th1", "bo_t1"), "buf_th2": ("th2", "bo_t2"),
+                "buf_mid": ("top1", "bo_m"), "buf_end": ("end_in", "bo_e")}
+COPY_PREFIX = {"t1": "buf_th1", "t2": "buf_th2", "m": "buf_mid", "e": "buf_end"}
+COPY_NODES = {"top1": "top1", "bot1": "bot1", "top2": "top2", "bot2": "bot2",
+              "th1": "th1", "th2": "th2"}
+HALF_NS = 25.0
+PRE_NS = 200.0
+BREAK_NS = 0.5
+MAKE_DELAY_NS = 2.0
+MAKE_NS = 1.0
+SLEEP_DELAY_NS = 3.0
+COPY_END_NS = 1.5
+
+
+def drive_points(levels, vdd, start_ns):
+    """PWL pairs of one gate: breaks at the edge, makes a guard later.
+
+    levels[0] holds before start_ns, and levels[k] from the edge of half k - 1.
+    """
+    points = [(0.0, vdd * levels[0])]
+    for half in range(1, len(levels)):
+        edge = start_ns + (half - 1) * HALF_NS
+        if levels[half] == levels[half - 1]:
+            continue
+        if levels[half]:
+            points += [(edge + MAKE_DELAY_NS, 0.0), (edge + MAKE_DELAY_NS + MAKE_NS, vdd)]
+        else:
+            points += [(edge, vdd), (edge + BREAK_NS, 0.0)]
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.3f}n {value:.4g}" for time, value in points) + ")"
+
+
+def copy_events(states, start_ns):
+    """Every buffer copy in the states: buffer, node, closing and opening edge.
+
+    states[k] starts at the edge of half k, start_ns + k halves.
+    """
+    events = []
+    for pin, bit in SWITCH_BITS:
+        prefix, _, node = pin.partition("_")
+        if prefix not in COPY_PREFIX or node not in COPY_NODES:
+            continue
+        for half in range(1, len(states)):
+            if states[half] >> bit & 1 and not states[half - 1] >> bit & 1:
+                opening = next((h for h in range(half + 1, len(states)) if not states[h] >> bit & 1),
+                               None)
+                if opening is None:
+                    continue
+                events.append((COPY_PREFIX[prefix], node, start_ns + half * HALF_NS,
+                               start_ns + opening * HALF_NS))
+    return events
+
+
+def join_events(states, start_ns):
+    events = []
+    for pin, node in (("es_top2", "top2"), ("es_bot2", "bot2")):
+        bit = dict(SWITCH_BITS)[pin]
+        for half in range(1, len(states)):
+            if states[half] >> bit & 1 and not states[half - 1] >> bit & 1:
+                events.append((node, start_ns + half * HALF_NS))
+    return events
+
+
+def copy_deck(header, netlist, vdd, vddd, celsius, states):
+    """dac_core with its four buffers and the bias block through the given switch states.
+
+    The buffers are first on with open output switches, which gives each its
+    own offset in this deck, then the states follow a half each from PRE_NS.
+    """
+    pre = [states[0]]
+    levels = pre + list(states)
+    lines = [deck_head("dac_core copies", header, netlist, celsius),
+             f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddd}", "iref vdda ibias 10u",
+             "xbias ibias ib_th1 ib_th2 ib_mid ib_end ib_cmp1 ib_cmp2 ib_cmp3 vdda 0 bias",
+             "rcmp1 vdda ib_cmp1 300k", "rcmp2 vdda ib_cmp2 300k", "rcmp3 vdda ib_cmp3 300k",
+             "vref1 ref1_source 0 1.0", "rref1 ref1_source vref1 0.1", "cref1 vref1 0 100n",
+             "vref2 ref2_source 0 0.2", "rref2 ref2_source vref2 0.1", "cref2 vref2 0 100n",
+             "vhold hold_source 0 0.6", "rhold hold_source vin_hold 1k",
+             "* comparator gates", "ccmp_th1 th1 0 10f", "ccmp_mid top1 0 10f", "ccmp_th2 th2 0 10f"]
+    gates = []
+    for pin, bit in SWITCH_BITS:
+        bits = [state >> bit & 1 for state in levels]
+        points = drive_points(bits, vdd, PRE_NS)
+        lines.append(f"vg_{pin} g_{pin} 0 {pwl(points)}")
+        lines.append(f"vgb_{pin} gb_{pin} 0 {pwl([(t, vdd - v) for t, v in points])}")
+        gates += [f"g_{pin}", f"gb_{pin}"]
+    for name, bit in ENABLE_BITS.items():
+        bits = [0] + [state >> bit & 1 for state in states]
+        points = [(0.0, vdd), (PRE_NS - 100.0, vdd), (PRE_NS - 100.0 + BREAK_NS, 0.0)]
+        for half in range(1, len(bits)):
+            edge = PRE_NS + (half - 1) * HALF_NS
+            if bits[half] and not bits[half - 1]:
+                points += [(edge, 0.0), (edge + BREAK_NS, vdd)]
+            elif bits[half - 1] and not bits[half]:
+                points += [(edge + SLEEP_DELAY_NS, vdd), (edge + SLEEP_DELAY_NS + MAKE_NS, 0.0)]
+        source, output = BUFFER_PORTS[name]
+        lines.append(f"ven_{name} en_{name} 0 {pwl(points)}")
+        lines.append(f"x{name} {source} {output} {output} en_{name} ib_{name[4:]} vdda 0 buffer")
+    lines.append("xdac vref1 vref2 vin_hold top1 bot1 top2 bot2 th1 th2 bo_t1 bo_t2 bo_m bo_e end_in")
+    for i in range(0, len(gates), 8):
+        lines.append("+ " + " ".join(gates[i:i + 8]))
+    lines.append("+ 0 dac_core")
+    return lines
+
+
+def copy_parameters(folder, header, netlist, vdd, vddd, celsius, trace):
+    """Settling residual and copy-end shift of each buffer, and buf_end's join, from one conversion.
+
+    The residual is the part of a copy's step still on the node as its switch
+    opens, after the buffer's own offset, and the copy-end shift is the node's
+    move while the switch breaks, before the next phase makes. The join is the holder's move as buf_end's
+    input leaves buf_mid's output for it, as a share of the voltage between them.
+    The trace runs from one sampling edge to the next, so its last two halves,
+    the track, are moved to the front.
+    """
+    if len(trace) != 16:
+        raise BlockError(f"a conversion has 16 halves, the trace {len(trace)}")
+    states = trace[-2:] + trace[:-2]
+    events = copy_events(states, PRE_NS)
+    joins = join_events(states, PRE_NS)
+    lines = copy_deck(header, netlist, vdd, vddd, celsius, states)
+    stop = PRE_NS + (len(states) - 1) * HALF_NS
+    saved = sorted(set(COPY_NODES) | {"end_in", "bo_t1", "bo_t2", "bo_m", "bo_e"})
+    lines += ["", ".control", "set num_threads=1", "save " + " ".join(saved),
+              f"tran 0.1n {stop}n 0 0.5n"]
+    for name, (source, output) in BUFFER_PORTS.items():
+        lines += [f"meas tran {name}_out avg v({output}) from={PRE_NS - 120}n to={PRE_NS - 105}n",
+                  f"meas tran {name}_in avg v({source}) from={PRE_NS - 120}n to={PRE_NS - 105}n",
+                  f"let {name}_offset = {name}_out - {name}_in", f"print {name}_offset"]
+    for i, (name, node, close, opening) in enumerate(events):
+        source = BUFFER_PORTS[name][0]
+        lines += [f"meas tran copy{i}_start find v({node}) at={close - 0.2}n",
+                  f"meas tran copy{i}_source_start find v({source}) at={close - 0.2}n",
+                  f"meas tran copy{i}_end find v({node}) at={opening - 0.05}n",
+                  f"meas tran copy{i}_source_end find v({source}) at={opening - 0.05}n",
+                  f"meas tran copy{i}_after find v({node}) at={opening + COPY_END_NS}n",
+                  f"print copy{i}_start copy{i}_source_start copy{i}_end copy{i}_source_end copy{i}_after"]
+    for i, (node, edge) in enumerate(joins):
+        lines += [f"meas tran join{i}_before find v({node}) at={edge - 0.2}n",
+                  f"meas tran join{i}_rest find v(end_in) at={edge - 0.2}n",
+                  f"meas tran join{i}_after find v({node}) at={edge + 20}n",
+                  f"print join{i}_before join{i}_rest join{i}_after"]
+    lines += [".endc", ".end", ""]
+    values = run_deck(folder, "copies", "\n".join(lines))
+
+    offsets = {name: require(values, f"{name}_offset", "copies") for name in BUFFER_PORTS}
+    found = {name: {"start": [], "end": [], "shift": []} for name in BUFFER_PORTS}
+    for i, (name, node, close, opening) in enumerate(events):
+        get = [require(values, f"copy{i}_{part}", "copies")
+               for part in ("start", "source_start", "end", "source_end", "after")]
+        start, source_start, end, source_end, after = get
+        found[name]["start"].append(start - source_end - offsets[name])
+        found[name]["end"].append(end - source_end - offsets[name])
+        found[name]["shift"].append(after - end)
+    parameters = {}
+    for name, parts in found.items():
+        if not parts["start"]:
+            raise BlockError(f"the conversion made no copy with {name}")
+        start = np.array(parts["start"])
+        end = np.array(parts["end"])
+        parameters[name] = {"residual": float(start @ end / (start @ start)),
+                            "copy_end": float(np.mean(parts["shift"])),
+                            "offset": offsets[name], "copies": len(start)}
+    shares = []
+    for i in range(len(joins)):
+        before, rest, after = [require(values, f"join{i}_{part}", "copies")
+                               for part in ("before", "rest", "after")]
+        if abs(rest - before) < 1e-3:
+            continue
+        shares.append((after - before) / (rest - before))
+    if not shares:
+        raise BlockError("the conversion made no join with buf_end away from its rest")
+    return parameters, float(np.mean(shares))

@@ -156,6 +156,25 @@ int main(int argc, char** argv) {
                 reply << ' ' << static_cast<int>(top->code & 7);
             }
             std::cout << reply.str() << std::endl;
+        } else if (command == "trace") {
+            // switch states of each half from one sampling edge to the next
+            double volts;
+            if (!(fields >> volts)) fail("trace needs volts");
+            top->vin = volts;
+            std::ostringstream reply;
+            reply << "states";
+            bool started = false;
+            for (int halves = 0; halves < 64; ++halves) {
+                bool was_sampling = top->sampling;
+                model.half(halves % 2);
+                if (was_sampling && !top->sampling) {
+                    if (started) break;
+                    started = true;
+                }
+                if (started) reply << ' ' << std::hex << top->switches << std::dec;
+            }
+            if (!started) fail("trace: no sampling edge");
+            std::cout << reply.str() << std::endl;
         } else if (command == "convert") {
             int count;
             if (!(fields >> count) || count < 1) fail("convert needs a count");

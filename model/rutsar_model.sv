@@ -14,7 +14,8 @@ module rutsar_model (
     input  logic       decide_step,
     output logic [7:0] code,
     output logic       done,
-    output logic       sampling
+    output logic       sampling,
+    output logic [39:0] switches
 );
 
   import ctrl_pkg::*;
@@ -25,6 +26,7 @@ module rutsar_model (
   real         buffer_out[4], buffer_residual[4], buffer_copy_end[4];
 
   assign sampling = sw[SMP];
+  assign switches = sw;
 
   ctrl controller (
       .clk, .rst_n, .trim, .dec_th1, .dec_mid, .dec_th2, .code, .done, .sw

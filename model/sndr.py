@@ -8,7 +8,7 @@ import numpy as np
 
 from trim.device import DeviceError
 from trim.ngspice import SimulationError, spiceinit
-from trim.search import trim_search
+from trim.search import ZERO_TRIM, trim_search
 
 from . import blocks
 from .device import ModelDevice, ModelError, ModelProcess, build
@@ -19,6 +19,9 @@ CYCLES = 509
 VREF1 = 1.0
 VREF2 = 0.2
 AMPLITUDE_DBFS = -0.5
+
+# 113.5 LSB takes step codes 1, 3 and 0, so all four buffers copy and buf_end joins both holders
+TRACE_INPUT = VREF2 + 113.5 * (VREF1 - VREF2) / 256
 
 
 class BenchError(RuntimeError):
@@ -107,6 +110,20 @@ def run(folder, header, netlist, vdd, vddd, celsius, seed):
     write_parameters(parameter_file, values)
     binary = build(folder / "model_build")
 
+    # the copies come from one transistor conversion along the model's own switch states
+    tracer = ModelProcess(binary, parameter_file, seed, folder / "trace.log")
+    try:
+        tracer.send(f"words {ZERO_TRIM} {ZERO_TRIM} {ZERO_TRIM}")
+        states = [int(state, 16) for state in tracer.send(f"trace {TRACE_INPUT:.9f}", reply="states")]
+    finally:
+        tracer.close()
+    copies, join = blocks.copy_parameters(folder, header, netlist, vdd, vddd, celsius, states)
+    for name, found in copies.items():
+        values[f"{name}.residual"] = found["residual"]
+        values[f"{name}.copy_end"] = found["copy_end"]
+    values["buf_end.join"] = join
+    write_parameters(parameter_file, values)
+
     process = ModelProcess(binary, parameter_file, seed, folder / "model.log")
     try:
         process.send(f"temperature {blocks.TRIM_CELSIUS}")
@@ -118,10 +135,10 @@ def run(folder, header, netlist, vdd, vddd, celsius, seed):
     finally:
         process.close()
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
-    return values, tables, moves, share, result, codes
+    return values, tables, moves, share, copies, join, result, codes
 
 
-def report(values, tables, moves, share, result, codes):
+def report(values, tables, moves, share, copies, join, result, codes):
     sndr = sndr_db(codes)
     lines = [f"sndr_db = {sndr:.3f}", f"enob = {(sndr - 1.76) / 6.02:.3f}",
              f"trim_clocks = {result.clocks}"]
@@ -142,7 +159,10 @@ def report(values, tables, moves, share, result, codes):
     for part in ("low", "middle", "high"):
         lines.append(f"pedestal_{part}_mv = {values[f'sampler.pedestal_{part}'] * 1e3:.4f}")
     lines.append("# comparator noise is an estimate from .noise (ngspice has no periodic noise analysis)")
-    lines.append("# buffer settling residual, copy-end shift and buf_end join are zero in this model")
+    for name, found in copies.items():
+        lines.append(f"{name}_residual = {found['residual']:.5f}")
+        lines.append(f"{name}_copy_end_mv = {found['copy_end'] * 1e3:.4f}")
+    lines.append(f"join_share = {join:.5f}")
     return lines
 
 
