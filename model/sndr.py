@@ -103,7 +103,8 @@ def write_parameters(path, values):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run(folder, header, netlist, vdd, vddd, celsius, seed):
+def prepare(folder, header, netlist, vdd, vddd, celsius, seed):
+    """Block simulations, parameter file and model build for one corner and sample."""
     spiceinit(folder)
     values, tables, moves, share = parameters(folder, header, netlist, vdd, vddd, celsius, seed)
     parameter_file = folder / "model_parameters.txt"
@@ -123,6 +124,12 @@ def run(folder, header, netlist, vdd, vddd, celsius, seed):
         values[f"{name}.copy_end"] = found["copy_end"]
     values["buf_end.join"] = join
     write_parameters(parameter_file, values)
+    return binary, parameter_file, values, tables, moves, share, copies, join
+
+
+def run(folder, header, netlist, vdd, vddd, celsius, seed):
+    binary, parameter_file, values, tables, moves, share, copies, join = prepare(
+        folder, header, netlist, vdd, vddd, celsius, seed)
 
     process = ModelProcess(binary, parameter_file, seed, folder / "model.log")
     try:

@@ -142,3 +142,29 @@ def test_a_missing_parameter_stops_the_model(binary, tmp_path):
     del values["dac.mid_weight"]
     with pytest.raises(ModelError):
         start(binary, tmp_path, values)
+
+
+def test_copy_events_follow_the_switch_states():
+    # buf_th1 onto vbot1 for the two halves 2 and 3, buf_end joining vtop2 at half 3
+    t1_bot1 = 1 << 20
+    es_top2 = 1 << 35
+    states = [0, 0, t1_bot1, t1_bot1 | es_top2, es_top2, 0]
+    assert blocks.copy_events(states, 100.0) == [("buf_th1", "bot1", 150.0, 200.0)]
+    assert blocks.join_events(states, 100.0) == [("top2", 175.0)]
+    assert blocks.copy_events([0, t1_bot1], 100.0) == []
+
+
+def test_gate_drive_breaks_at_the_edge_and_makes_a_guard_later():
+    points = blocks.drive_points([0, 1, 1, 0], 3.3, 100.0)
+    assert points == [(0.0, 0.0), (102.0, 0.0), (103.0, 3.3), (150.0, 3.3), (150.5, 0.0)]
+
+
+def test_agreement_takes_the_largest_difference_either_way():
+    from model.agreement import agreement_lsb
+    assert agreement_lsb([1, 14, 17], [1, 15, 17]) == 1
+    assert agreement_lsb([1, 15, 17], [1, 14, 20]) == 3
+    assert agreement_lsb([3, 15], [1, 15]) == 2
+    with pytest.raises(ValueError):
+        agreement_lsb([1, 2], [1])
+    with pytest.raises(ValueError):
+        agreement_lsb([], [])

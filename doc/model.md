@@ -1,0 +1,146 @@
+# Real-number model
+
+The model is SystemVerilog with real-valued nodes, built by Verilator. Its controller is
+rtl/ctrl.sv itself, and each analog block is one module in model/ whose parameters come from
+block simulations made by the bench that uses the model, at that bench's corner and mismatch
+sample. The adc_sndr bench (`python3 -m model.sndr`) runs those simulations, trims the model's
+comparators with the production procedure of trim/, converts a sine and prints its SNDR.
+
+| Module | File | Block |
+|---|---|---|
+| rutsar_model | model/rutsar_model.sv | top level: ctrl, sampler, dac_network, four buffer_copy, three comparator_model |
+| sampler | model/sampler.sv | sample_switch and its hold capacitor |
+| dac_network | model/dac_network.sv | dac_core: the six unit nodes, cth3 and its plates, every switch |
+| buffer_copy | model/buffer_copy.sv | one buffer copy (buf_th1, buf_th2, buf_mid, buf_end) |
+| comparator_model | model/comparator_model.sv | one comparator with its trim word |
+| model_pkg | model/model_pkg.sv | parameter and noise imports, interpolation over the input level |
+
+The harness (model/harness.cpp) steps CLK one edge at a time. After each edge it strobes the
+hold node, then the network, then the comparators, so that every block sees the switch states
+of the half that the edge starts and the values that the block before it has just settled. It
+reads the parameter file, answers each module's `model_param` call, and draws the noise from
+a 64-bit Mersenne twister seeded with the sample's seed through the Box-Muller transform, so a
+run repeats exactly. model/device.py drives the harness through a pipe, and its ModelDevice is
+a trim device as trim/device.py defines one.
+
+## Equations
+
+Voltages are in volts and node names follow dac_core.
+
+**Sampler.** While SMP is closed the hold node follows VIN. At the opening it keeps
+
+    vin_hold = vin + p(vin) + sigma_ktc * n,    sigma_ktc = sqrt(k T / 1 pF)
+
+where p is piecewise linear through the pedestals at 0.2, 0.6 and 1.0 V and n is a fresh
+normal draw.
+
+**Buffer copy.** A buffer's output is its input plus its offset, piecewise linear through the
+offsets at 0.2, 0.6 and 1.0 V. A copy is taken once, as its output switch closes, and leaves
+the destination at
+
+    node' = b + r (node - b) + e_end,    b = source + offset(source)
+
+with r the share of the step not yet settled when the switch opens and e_end the node's move
+as the switch breaks.
+
+**buf_end join.** When buf_end's input leaves buf_mid's output for a holder, the holder moves
+by `j (v_bo_m - v_holder)`, and buf_end's copies in that recycle carry the same move.
+
+**Mid pair.** Shorting vtop1 and vbot1 leaves both at `w vtop1 + (1 - w) vbot1`. When the short
+opens, vtop1 moves by s_mid and vbot1 sits `split` below it. vtop1 is the node that cmp_mid and
+buf_mid read.
+
+**cth3.** Its plates are preset from the nodes that the controller names (PA_*, PB_*) and then
+shorted, which leaves both at their mean. Bridging the threshold pair conserves the charge of
+each island:
+
+    C_t vth1 + C_p va + C_3 (va - vb) = (C_t + C_p) vth1' + C_3 (vth1' - vth2')
+    C_t vth2 + C_p vb + C_3 (vb - va) = (C_t + C_p) vth2' + C_3 (vth2' - vth1')
+
+with C_t = 1 for the threshold node and its loads, C_p = 0 for the plate parasitics and
+C_3 = (1/k - 1)/2, where k is the measured ratio of the pair's spread after and before the
+share (1/2 when ideal). When the share opens, the upper node moves by s_upper and the lower by
+s_lower. The plate parasitics act only through k and the two shifts in this model.
+
+**Comparator.** A decision is
+
+    dec = (inp - inn - V_os(code, T, inp) + sigma(T) n) > 0
+
+with V_os from a table of all 64 trim codes at 0.2, 0.6 and 1.0 V, linear in temperature
+between the trim temperature (27 C) and the corner, and sigma the input noise at those two
+temperatures. Every decision draws a fresh n, so the noise steps once a clock.
+
+## Parameters
+
+Every parameter comes from ngspice runs in the bench's own folder, on the cells that the
+bench lists (comparator, buffer, dac_core from its layout, sample_switch, dac_driver, bias),
+with the corner's models, supplies and temperature and the sample's mismatch seed.
+
+| Parameter | Block simulation |
+|---|---|
+| V_os of each comparator, every code, three levels, 27 C and the corner | DC balance on trim/'s device deck, moved by one noise-free transient bisection at code 32 and 0.6 V |
+| sigma at 27 C and at the corner | benches/comparator_noise.sp (.noise, an estimate) |
+| buffer offsets at 0.2, 0.6 and 1.0 V | the four buffers loaded as in benches/buffer_offset.sp, input stepped over the three levels |
+| r, e_end of each buffer, j | one conversion of dac_core with the four buffers and bias, gate drives along the model's own switch states |
+| k, s_upper, s_lower, w, s_mid, split | benches/dac_share.sp at spans of 0.8 V and 0.2 V about 0.6 V |
+| p at 0.2, 0.6 and 1.0 V | the circuit of benches/sample_switch.sp, first three openings |
+| sigma_ktc | kT/C of 1 pF at the corner's temperature |
+
+**Comparator balance.** With the clock low the clamp devices carry nothing, so the cascode
+currents into o1 and o2 are what the latch integrates once the clock rises. Each reference is
+swept over 60 mV in 0.25 mV steps at trim code 32, and the offset is the input difference at
+which the two currents are equal. Each trim slice is a long current source that sends its
+current into d1 or into VDDA, so every other code follows from the slice currents of one
+operating point. The balance leaves the latch's own mismatch out, which moved the offset by up
+to 0.9 mV against the transient in the comparison below while the trim steps agreed, so each
+comparator's tables are shifted onto a noise-free transient bisection at code 32 (trim/'s
+offsets(), window 1.6 mV about the balance, 0.05 mV wide at its end) made on the same deck.
+
+**Share.** An error that grows with the span is a capacitor ratio and one that does not is
+charge left by the switches, so the two spans give both. The split is only exact where the
+switch charge does not depend on the levels, and the fit extrapolates the smaller spans of
+steps 3 and 4.
+
+**Copies.** The harness traces one conversion of 113.5 LSB, whose step codes 1, 3 and 0 make
+every buffer copy and make buf_end join both holders. The deck first holds the buffers on with
+their output switches open for 100 ns to read each one's offset, then follows the trace half by
+half with breaks at each edge and makes 2 ns later. r is a least-squares fit of the error left
+at each opening against the step at each closing. e_end is the move 1.5 ns after the break,
+before the next phase makes, and j is the holder's move 20 ns after the join over the voltage
+between the holder and buf_mid's output.
+
+## Trim and conversion
+
+The model is put in trim mode at 27 C and trim/search.py's trim_search() runs on it unchanged:
+a binary search of each 6-bit word from the MSB with two settling clocks and a majority of 32
+decisions a step, 6 x (32 + 2) = 204 clocks. The model then leaves trim mode at the corner's
+temperature and converts 1024 samples of a 509-cycle sine at -0.5 dBFS about 0.6 V, one sample
+a conversion. The SNDR is taken from a coherent FFT without a window, with the signal's two
+bins against every other bin but DC.
+
+The bench prints sndr_db, enob, trim_clocks, each trim word, each comparator's untrimmed
+offset (code 32, 27 C, 0.6 V) and trimmed offset (its word, the corner, 0.6 V), the latch
+shift of each comparator, the noise, and every block parameter. Every block run, the model's
+build and the model itself must succeed, or the bench exits non-zero.
+
+## DC balance against transient bisection
+
+`signoff sim crossings/rutsar-crossings.toml comparator_balance --corner tt --samples 4 -j 2`
+runs model/balance_check.py, which compares the two methods on trim/'s device deck at 27 C
+and 0.6 V, so both see one mismatch draw. The bisection is trim/'s noise-free offsets() with
+its untrimmed window (12.8 mV, 0.05 mV at its end).
+
+BALANCE_TABLE
+
+## Results
+
+SNDR_TABLE
+
+## What the model leaves out
+
+The model has no time inside a half. Buffer settling enters only as the residual when the
+output switch opens, and the error of a copy at 20 ns (the reference_settling row) is not
+used. The source shift of a waking buffer, comparator kickback, the idle buffers' tracking of
+their floating nodes and the trim switches' own charge in trim mode are not modelled. The
+comparator noise is an estimate from .noise at the latch nodes, because ngspice has no
+periodic noise analysis.
