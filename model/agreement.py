@@ -1,8 +1,27 @@
-"""The model's codes for given DC inputs, for comparison with a transistor run."""
+"""The model's codes for given DC inputs, for comparison with a transistor run.
+
+As a post script of adc_dc (post = "python3 -m model.agreement") it reads code_a
+and code_b from the deck's run.log, converts the same two inputs on the model at
+the run's corner and prints agreement_lsb.
+"""
+import os
+import re
+import sys
 from pathlib import Path
 
+from trim.device import DeviceError
+from trim.ngspice import SimulationError
+
+from .blocks import BlockError
+from .device import ModelError
+
 from .device import ModelProcess
-from .sndr import prepare
+from .sndr import VREF1, VREF2, prepare
+
+# the sixteen mid-code inputs of adc_dc, two a dc_group
+DC_CODES = (1, 14, 17, 45, 62, 65, 110, 113, 126, 129, 162, 190, 193, 238, 241, 254)
+LSB = (VREF1 - VREF2) / 256
+FIGURE = re.compile(r"^\s*(code_a|code_b)\s*=\s*(\S+)\s*$")
 
 # adc_dc ties every trim word to code 32
 ADC_DC_WORDS = (32, 32, 32)
@@ -30,3 +49,62 @@ def agreement_lsb(model, transistors):
     if not model or len(model) != len(transistors):
         raise ValueError("the two code lists differ in length or are empty")
     return max(abs(a - b) for a, b in zip(model, transistors))
+
+
+def group_inputs(group):
+    """The two inputs of a dc_group in volts, with their ideal codes."""
+    if not 1 <= group <= len(DC_CODES) // 2:
+        raise ValueError(f"dc_group {group} is not 1 to 8")
+    codes = DC_CODES[2 * group - 2:2 * group]
+    return [VREF2 + (code + 0.5) * LSB for code in codes], list(codes)
+
+
+def transistor_codes(log):
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = int(round(float(match.group(2))))
+    if set(found) != {"code_a", "code_b"}:
+        raise ValueError(f"{log} holds no code_a and code_b")
+    return [found["code_a"], found["code_b"]]
+
+
+def main():
+    env = os.environ
+    try:
+        folder = Path(env["SIGNOFF_DIR"])
+        header = env["SIGNOFF_HEADER"]
+        netlist = env["SIGNOFF_NETLIST"]
+        vdd = float(env["SIGNOFF_VDD"])
+        vddd = float(env["SIGNOFF_VDDD"])
+        celsius = float(env["SIGNOFF_TEMP"])
+        seed = int(env.get("SIGNOFF_SEED") or 0)
+        group = int(env.get("SIGNOFF_DC_GROUP") or 1)
+        rate = float(env.get("SIGNOFF_FCLK_MHZ") or 20)
+    except (KeyError, ValueError) as error:
+        print(f"agreement: bad environment: {error}", file=sys.stderr)
+        return 2
+
+    # the model's halves have no length, so it stands for the 20 MHz conversion only
+    if rate != 20:
+        print(f"# agreement_lsb is not made at {rate:g} MHz")
+        return 0
+
+    try:
+        inputs, _ = group_inputs(group)
+        transistors = transistor_codes(folder / "run.log")
+        work = folder / "model"
+        work.mkdir(exist_ok=True)
+        model = model_codes(work, header, netlist, vdd, vddd, celsius, seed, inputs)
+        difference = agreement_lsb(model, transistors)
+    except (SimulationError, BlockError, ModelError, DeviceError, OSError, ValueError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+    print(f"# model codes {model[0]} and {model[1]}, transistor codes {transistors[0]} and {transistors[1]}")
+    print(f"agreement_lsb = {difference}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -168,3 +168,18 @@ def test_agreement_takes_the_largest_difference_either_way():
         agreement_lsb([1, 2], [1])
     with pytest.raises(ValueError):
         agreement_lsb([], [])
+
+
+def test_group_inputs_and_a_garbled_run_log(tmp_path):
+    from model.agreement import group_inputs, transistor_codes
+    volts, codes = group_inputs(4)
+    assert codes == [110, 113]
+    assert volts[1] == pytest.approx(0.2 + 113.5 * LSB)
+    with pytest.raises(ValueError):
+        group_inputs(9)
+    log = tmp_path / "run.log"
+    log.write_text("code_a = 110\ncode_b = 113\n")
+    assert transistor_codes(log) == [110, 113]
+    log.write_text("code_a = 110\n")
+    with pytest.raises(ValueError):
+        transistor_codes(log)

@@ -130,11 +130,81 @@ runs model/balance_check.py, which compares the two methods on trim/'s device de
 and 0.6 V, so both see one mismatch draw. The bisection is trim/'s noise-free offsets() with
 its untrimmed window (12.8 mV, 0.05 mV at its end).
 
-BALANCE_TABLE
+Offsets are in mV. The step is the mean trim step between codes 16 and 48, in mV a code. The
+last column is the largest difference at codes 16 and 48 once the balance has been moved onto
+the bisection at code 32, as adc_sndr moves it (signoff sim, run folder
+build/runs/balance_tt2, 2026-12-25).
+
+| Sample | Comparator | Balance, code 32 | Bisection, code 32 | Step by balance | Step by bisection | Moved balance against bisection |
+|---|---|---|---|---|---|---|
+| 1 | 1 | +2.84 | +2.58 | 0.2075 | 0.2047 | 0.06 |
+| 1 | 2 | +2.54 | +2.33 | 0.2091 | 0.2078 | 0.03 |
+| 1 | 3 | +1.61 | +1.07 | 0.2067 | 0.2062 | 0.03 |
+| 2 | 1 | +0.56 | +0.62 | 0.2074 | 0.2047 | 0.06 |
+| 2 | 2 | +1.22 | +1.38 | 0.2112 | 0.2078 | 0.08 |
+| 2 | 3 | +0.20 | -0.12 | 0.2001 | 0.2000 | 0.02 |
+| 3 | 1 | +1.49 | +2.12 | 0.2064 | 0.2016 | 0.09 |
+| 3 | 2 | -0.68 | +0.17 | 0.2049 | 0.2016 | 0.07 |
+| 3 | 3 | -0.79 | -1.38 | 0.2066 | 0.2062 | 0.02 |
+| 4 | 1 | +3.07 | +3.23 | 0.1998 | 0.1969 | 0.07 |
+| 4 | 2 | -0.42 | +0.03 | 0.2064 | 0.2047 | 0.03 |
+| 4 | 3 | -0.13 | -0.12 | 0.2019 | 0.2000 | 0.04 |
+
+The balance alone misses the offset by up to 0.92 mV (sample 3), and the difference is the same
+at every code of a comparator within 0.1 mV, so the trim steps agree and the latch's own
+mismatch accounts for the rest. The moved balance stays within 0.09 mV of the bisection, about
+twice the bisection's own resolution. The balance of all 64 codes at three levels took 11 to
+20 s of wall time on a shared core, the bisection of one code 7 to 14 s, where a bisection
+of all 64 codes at three levels would take over half an hour.
 
 ## Results
 
-SNDR_TABLE
+Every figure is from the model, with parameters from schematic blocks and the extracted
+dac_core. The runs are `signoff sim signoff/rutsar.toml adc_sndr` on 2026-12-25 with the run
+folders named.
+
+| Corner | Samples | SNDR (dB) | Below 43 dB | Run |
+|---|---|---|---|---|
+| tt | 20 | 38.57 to 43.63 | 19 | build/runs/sndr_tt20 |
+| tt | nominal | 41.56 | | build/runs/sndr_tt |
+| ss_hot | nominal | 43.70 | | build/runs/sndr_corners |
+| ss_cold | nominal | 43.12 | | build/runs/sndr_corners |
+| ff_cold | nominal | 39.28 | | build/runs/sndr_corners |
+FF20_ROW
+
+The specification's row of 43 dB in every sample is therefore missed at tt, and the stretch row
+of 46 dB is missed everywhere. A run took 48 to 63 CPU s at tt and 77 to 82 CPU s at the other
+corners, of which about 11 s is the Verilator build and 12 to 15 s the conversion of dac_core.
+
+`python3 -m model.budget FOLDER` takes one group of parameters at a time out of a run's model
+and converts the same sine again. Its first line reproduces the bench's figure.
+
+| Model | tt nominal | tt sample 19 | ss_hot nominal | ff_cold nominal |
+|---|---|---|---|---|
+| every source | 41.56 | 38.57 | 43.70 | 39.28 |
+| without the buf_end join | 44.67 | 44.75 | 46.75 | 39.49 |
+| without the copy-end shifts | 41.89 | 38.59 | 43.48 | 40.41 |
+| without the share shifts | 42.83 | 38.66 | 43.93 | 44.61 |
+| without the pedestal | 41.34 | 38.44 | 43.56 | 39.21 |
+| without the buffer offsets | 41.49 | 38.51 | 43.73 | 39.29 |
+
+The buf_end join (4.4% of the voltage between the holder and buf_mid's output at tt) costs 3 to
+6 dB at tt, ss_hot and ss_cold. At ff_cold the share shifts dominate: dac_share on dac_core
+alone leaves the step-1 mid 2.57 mV high at a span of 0.8 V and 3.74 mV high at 0.2 V, which the
+fit carries to the smaller spans as a 4.1 mV shift at each mid short.
+
+## Agreement with the transistors
+
+model/agreement.py gives the model's codes for any DC inputs at a corner, with the trim words
+fixed at code 32 as adc_dc fixes them. As a post script of adc_dc (`post = "python3 -m
+model.agreement"`), it reads code_a and code_b from the deck's run.log, converts the same two
+inputs of the run's dc_group on a model whose parameters come from that run's own block
+simulations (in the subfolder model of the run folder), and prints agreement_lsb, the larger
+of the two code differences. It prints nothing at 40 MHz, because the model's halves have no
+length. A post script gets SIGNOFF_HEADER and SIGNOFF_NETLIST, and adc_dc's netlist holds every
+block that the model needs. One hand run on a tt header, with code_a = 1 and code_b = 14 written
+in as the transistors' codes, gave model codes 0 and 13 and agreement_lsb = 1 in 54 CPU s. The
+model_agreement row has not been run.
 
 ## What the model leaves out
 
