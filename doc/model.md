@@ -170,26 +170,32 @@ folders named.
 | ss_hot | nominal | 43.70 | | build/runs/sndr_corners |
 | ss_cold | nominal | 43.12 | | build/runs/sndr_corners |
 | ff_cold | nominal | 39.28 | | build/runs/sndr_corners |
-FF20_ROW
+| ff_cold | 20 | 34.64 to 40.07 | 20 | build/runs/sndr_ff20 |
+| ss_hot | 20 | 42.12 to 46.18 | 5 | build/runs/sndr_ss20 |
+| ss_cold | 20 | 41.73 to 43.71 | 9 | build/runs/sndr_ss20 |
 
-The specification's row of 43 dB in every sample is therefore missed at tt, and the stretch row
-of 46 dB is missed everywhere. A run took 48 to 63 CPU s at tt and 77 to 82 CPU s at the other
-corners, of which about 11 s is the Verilator build and 12 to 15 s the conversion of dac_core.
+The specification's row of 43 dB in every sample is therefore missed, and so is the stretch row
+of 46 dB. A run took 48 to 63 CPU s at tt and 69 to 101 CPU s at the other corners. About 11 s of it is
+the Verilator build, 12 to 15 s the conversion of dac_core, and 30 to 35 s at a corner other
+than tt the comparator balance and bisection at two temperatures.
 
 `python3 -m model.budget FOLDER` takes one group of parameters at a time out of a run's model
 and converts the same sine again. Its first line reproduces the bench's figure.
 
-| Model | tt nominal | tt sample 19 | ss_hot nominal | ff_cold nominal |
-|---|---|---|---|---|
-| every source | 41.56 | 38.57 | 43.70 | 39.28 |
-| without the buf_end join | 44.67 | 44.75 | 46.75 | 39.49 |
-| without the copy-end shifts | 41.89 | 38.59 | 43.48 | 40.41 |
-| without the share shifts | 42.83 | 38.66 | 43.93 | 44.61 |
-| without the pedestal | 41.34 | 38.44 | 43.56 | 39.21 |
-| without the buffer offsets | 41.49 | 38.51 | 43.73 | 39.29 |
+| Model | tt nominal | tt sample 19 | ss_hot nominal | ff_cold nominal | ff_cold sample 10 |
+|---|---|---|---|---|---|
+| every source | 41.56 | 38.57 | 43.70 | 39.28 | 34.64 |
+| without the buf_end join | 44.67 | 44.75 | 46.75 | 39.49 | 39.59 |
+| without the copy-end shifts | 41.89 | 38.59 | 43.48 | 40.41 | 34.78 |
+| without the share shifts | 42.83 | 38.66 | 43.93 | 44.61 | 35.66 |
+| without the pedestal | 41.34 | 38.44 | 43.56 | 39.21 | 34.77 |
+| without the buffer offsets | 41.49 | 38.51 | 43.73 | 39.29 | 34.74 |
+
+Sample 19 is the worst at tt and sample 10 the worst at ff_cold. Each line takes out one group,
+so the lines do not add up.
 
 The buf_end join (4.4% of the voltage between the holder and buf_mid's output at tt) costs 3 to
-6 dB at tt, ss_hot and ss_cold. At ff_cold the share shifts dominate: dac_share on dac_core
+6 dB in every case but ff_cold nominal. At ff_cold the share shifts dominate: dac_share on dac_core
 alone leaves the step-1 mid 2.57 mV high at a span of 0.8 V and 3.74 mV high at 0.2 V, which the
 fit carries to the smaller spans as a 4.1 mV shift at each mid short.
 
