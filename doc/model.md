@@ -1,0 +1,222 @@
+# Real-number model
+
+The model is SystemVerilog with real-valued nodes, built by Verilator. Its controller is
+rtl/ctrl.sv itself, and each analog block is one module in model/ whose parameters come from
+block simulations made by the bench that uses the model, at that bench's corner and mismatch
+sample. The adc_sndr bench (`python3 -m model.sndr`) runs those simulations, trims the model's
+comparators with the production procedure of trim/, converts a sine and prints its SNDR.
+
+| Module | File | Block |
+|---|---|---|
+| rutsar_model | model/rutsar_model.sv | top level: ctrl, sampler, dac_network, four buffer_copy, three comparator_model |
+| sampler | model/sampler.sv | sample_switch and its hold capacitor |
+| dac_network | model/dac_network.sv | dac_core: the six unit nodes, cth3 and its plates, every switch |
+| buffer_copy | model/buffer_copy.sv | one buffer copy (buf_th1, buf_th2, buf_mid, buf_end) |
+| comparator_model | model/comparator_model.sv | one comparator with its trim word |
+| model_pkg | model/model_pkg.sv | parameter and noise imports, interpolation over the input level |
+
+The harness (model/harness.cpp) steps CLK one edge at a time. After each edge it strobes the
+hold node, then the network, then the comparators, so that every block sees the switch states
+of the half that the edge starts and the values that the block before it has just settled. It
+reads the parameter file, answers each module's `model_param` call, and draws the noise from
+a 64-bit Mersenne twister seeded with the sample's seed through the Box-Muller transform, so a
+run repeats exactly. model/device.py drives the harness through a pipe, and its ModelDevice is
+a trim device as trim/device.py defines one.
+
+## Equations
+
+Voltages are in volts and node names follow dac_core.
+
+**Sampler.** While SMP is closed the hold node follows VIN. At the opening it keeps
+
+    vin_hold = vin + p(vin) + sigma_ktc * n,    sigma_ktc = sqrt(k T / 1 pF)
+
+where p is piecewise linear through the pedestals at 0.2, 0.6 and 1.0 V and n is a fresh
+normal draw.
+
+**Buffer copy.** A buffer's output is its input plus its offset, piecewise linear through the
+offsets at 0.2, 0.6 and 1.0 V. A copy is taken once, as its output switch closes, and leaves
+the destination at
+
+    node' = b + r (node - b) + e_end,    b = source + offset(source)
+
+with r the share of the step not yet settled when the switch opens and e_end the node's move
+as the switch breaks.
+
+**buf_end join.** When buf_end's input leaves buf_mid's output for a holder, the holder moves
+by `j (v_bo_m - v_holder)`, and buf_end's copies in that recycle carry the same move.
+
+**Mid pair.** Shorting vtop1 and vbot1 leaves both at `w vtop1 + (1 - w) vbot1`. When the short
+opens, vtop1 moves by s_mid and vbot1 sits `split` below it. vtop1 is the node that cmp_mid and
+buf_mid read.
+
+**cth3.** Its plates are preset from the nodes that the controller names (PA_*, PB_*) and then
+shorted, which leaves both at their mean. Bridging the threshold pair conserves the charge of
+each island:
+
+    C_t vth1 + C_p va + C_3 (va - vb) = (C_t + C_p) vth1' + C_3 (vth1' - vth2')
+    C_t vth2 + C_p vb + C_3 (vb - va) = (C_t + C_p) vth2' + C_3 (vth2' - vth1')
+
+with C_t = 1 for the threshold node and its loads, C_p = 0 for the plate parasitics and
+C_3 = (1/k - 1)/2, where k is the measured ratio of the pair's spread after and before the
+share (1/2 when ideal). When the share opens, the upper node moves by s_upper and the lower by
+s_lower. The plate parasitics act only through k and the two shifts in this model.
+
+**Comparator.** A decision is
+
+    dec = (inp - inn - V_os(code, T, inp) + sigma(T) n) > 0
+
+with V_os from a table of all 64 trim codes at 0.2, 0.6 and 1.0 V, linear in temperature
+between the trim temperature (27 C) and the corner, and sigma the input noise at those two
+temperatures. Every decision draws a fresh n, so the noise steps once a clock.
+
+## Parameters
+
+Every parameter comes from ngspice runs in the bench's own folder, on the cells that the
+bench lists (comparator, buffer, dac_core from its layout, sample_switch, dac_driver, bias),
+with the corner's models, supplies and temperature and the sample's mismatch seed.
+
+| Parameter | Block simulation |
+|---|---|
+| V_os of each comparator, every code, three levels, 27 C and the corner | DC balance on trim/'s device deck, moved by one noise-free transient bisection at code 32 and 0.6 V |
+| sigma at 27 C and at the corner | benches/comparator_noise.sp (.noise, an estimate) |
+| buffer offsets at 0.2, 0.6 and 1.0 V | the four buffers loaded as in benches/buffer_offset.sp, input stepped over the three levels |
+| r, e_end of each buffer, j | one conversion of dac_core with the four buffers and bias, gate drives along the model's own switch states |
+| k, s_upper, s_lower, w, s_mid, split | benches/dac_share.sp at spans of 0.8 V and 0.2 V about 0.6 V |
+| p at 0.2, 0.6 and 1.0 V | the circuit of benches/sample_switch.sp, first three openings |
+| sigma_ktc | kT/C of 1 pF at the corner's temperature |
+
+**Comparator balance.** With the clock low the clamp devices carry nothing, so the cascode
+currents into o1 and o2 are what the latch integrates once the clock rises. Each reference is
+swept over 60 mV in 0.25 mV steps at trim code 32, and the offset is the input difference at
+which the two currents are equal. Each trim slice is a long current source that sends its
+current into d1 or into VDDA, so every other code follows from the slice currents of one
+operating point. The balance leaves the latch's own mismatch out, which moved the offset by up
+to 0.9 mV against the transient in the comparison below while the trim steps agreed, so each
+comparator's tables are shifted onto a noise-free transient bisection at code 32 (trim/'s
+offsets(), window 1.6 mV about the balance, 0.05 mV wide at its end) made on the same deck.
+
+**Share.** An error that grows with the span is a capacitor ratio and one that does not is
+charge left by the switches, so the two spans give both. The split is only exact where the
+switch charge does not depend on the levels, and the fit extrapolates the smaller spans of
+steps 3 and 4.
+
+**Copies.** The harness traces one conversion of 113.5 LSB, whose step codes 1, 3 and 0 make
+every buffer copy and make buf_end join both holders. The deck first holds the buffers on with
+their output switches open for 100 ns to read each one's offset, then follows the trace half by
+half with breaks at each edge and makes 2 ns later. r is a least-squares fit of the error left
+at each opening against the step at each closing. e_end is the move 1.5 ns after the break,
+before the next phase makes, and j is the holder's move 20 ns after the join over the voltage
+between the holder and buf_mid's output.
+
+## Trim and conversion
+
+The model is put in trim mode at 27 C and trim/search.py's trim_search() runs on it unchanged:
+a binary search of each 6-bit word from the MSB with two settling clocks and a majority of 32
+decisions a step, 6 x (32 + 2) = 204 clocks. The model then leaves trim mode at the corner's
+temperature and converts 1024 samples of a 509-cycle sine at -0.5 dBFS about 0.6 V, one sample
+a conversion. The SNDR is taken from a coherent FFT without a window, with the signal's two
+bins against every other bin but DC.
+
+The bench prints sndr_db, enob, trim_clocks, each trim word, each comparator's untrimmed
+offset (code 32, 27 C, 0.6 V) and trimmed offset (its word, the corner, 0.6 V), the latch
+shift of each comparator, the noise, and every block parameter. Every block run, the model's
+build and the model itself must succeed, or the bench exits non-zero.
+
+## DC balance against transient bisection
+
+`signoff sim crossings/rutsar-crossings.toml comparator_balance --corner tt --samples 4 -j 2`
+runs model/balance_check.py, which compares the two methods on trim/'s device deck at 27 C
+and 0.6 V, so both see one mismatch draw. The bisection is trim/'s noise-free offsets() with
+its untrimmed window (12.8 mV, 0.05 mV at its end).
+
+Offsets are in mV. The step is the mean trim step between codes 16 and 48, in mV a code. The
+last column is the largest difference at codes 16 and 48 once the balance has been moved onto
+the bisection at code 32, as adc_sndr moves it (signoff sim, run folder
+build/runs/balance_tt2, 2026-12-25).
+
+| Sample | Comparator | Balance, code 32 | Bisection, code 32 | Step by balance | Step by bisection | Moved balance against bisection |
+|---|---|---|---|---|---|---|
+| 1 | 1 | +2.84 | +2.58 | 0.2075 | 0.2047 | 0.06 |
+| 1 | 2 | +2.54 | +2.33 | 0.2091 | 0.2078 | 0.03 |
+| 1 | 3 | +1.61 | +1.07 | 0.2067 | 0.2062 | 0.03 |
+| 2 | 1 | +0.56 | +0.62 | 0.2074 | 0.2047 | 0.06 |
+| 2 | 2 | +1.22 | +1.38 | 0.2112 | 0.2078 | 0.08 |
+| 2 | 3 | +0.20 | -0.12 | 0.2001 | 0.2000 | 0.02 |
+| 3 | 1 | +1.49 | +2.12 | 0.2064 | 0.2016 | 0.09 |
+| 3 | 2 | -0.68 | +0.17 | 0.2049 | 0.2016 | 0.07 |
+| 3 | 3 | -0.79 | -1.38 | 0.2066 | 0.2062 | 0.02 |
+| 4 | 1 | +3.07 | +3.23 | 0.1998 | 0.1969 | 0.07 |
+| 4 | 2 | -0.42 | +0.03 | 0.2064 | 0.2047 | 0.03 |
+| 4 | 3 | -0.13 | -0.12 | 0.2019 | 0.2000 | 0.04 |
+
+The balance alone misses the offset by up to 0.92 mV (sample 3), and the difference is the same
+at every code of a comparator within 0.1 mV, so the trim steps agree and the latch's own
+mismatch accounts for the rest. The moved balance stays within 0.09 mV of the bisection, about
+twice the bisection's own resolution. The balance of all 64 codes at three levels took 11 to
+20 s of wall time on a shared core, the bisection of one code 7 to 14 s, where a bisection
+of all 64 codes at three levels would take over half an hour.
+
+## Results
+
+Every figure is from the model, with parameters from schematic blocks and the extracted
+dac_core. The runs are `signoff sim signoff/rutsar.toml adc_sndr` on 2026-12-25 with the run
+folders named.
+
+| Corner | Samples | SNDR (dB) | Below 43 dB | Run |
+|---|---|---|---|---|
+| tt | 20 | 38.57 to 43.63 | 19 | build/runs/sndr_tt20 |
+| tt | nominal | 41.56 | | build/runs/sndr_tt |
+| ss_hot | nominal | 43.70 | | build/runs/sndr_corners |
+| ss_cold | nominal | 43.12 | | build/runs/sndr_corners |
+| ff_cold | nominal | 39.28 | | build/runs/sndr_corners |
+| ff_cold | 20 | 34.64 to 40.07 | 20 | build/runs/sndr_ff20 |
+| ss_hot | 20 | 42.12 to 46.18 | 5 | build/runs/sndr_ss20 |
+| ss_cold | 20 | 41.73 to 43.71 | 9 | build/runs/sndr_ss20 |
+
+The specification's row of 43 dB in every sample is therefore missed, and so is the stretch row
+of 46 dB. A run took 48 to 63 CPU s at tt and 69 to 101 CPU s at the other corners. About 11 s of it is
+the Verilator build, 12 to 15 s the conversion of dac_core, and 30 to 35 s at a corner other
+than tt the comparator balance and bisection at two temperatures.
+
+`python3 -m model.budget FOLDER` takes one group of parameters at a time out of a run's model
+and converts the same sine again. Its first line reproduces the bench's figure.
+
+| Model | tt nominal | tt sample 19 | ss_hot nominal | ff_cold nominal | ff_cold sample 10 |
+|---|---|---|---|---|---|
+| every source | 41.56 | 38.57 | 43.70 | 39.28 | 34.64 |
+| without the buf_end join | 44.67 | 44.75 | 46.75 | 39.49 | 39.59 |
+| without the copy-end shifts | 41.89 | 38.59 | 43.48 | 40.41 | 34.78 |
+| without the share shifts | 42.83 | 38.66 | 43.93 | 44.61 | 35.66 |
+| without the pedestal | 41.34 | 38.44 | 43.56 | 39.21 | 34.77 |
+| without the buffer offsets | 41.49 | 38.51 | 43.73 | 39.29 | 34.74 |
+
+Sample 19 is the worst at tt and sample 10 the worst at ff_cold. Each line takes out one group,
+so the lines do not add up.
+
+The buf_end join (4.4% of the voltage between the holder and buf_mid's output at tt) costs 3 to
+6 dB in every case but ff_cold nominal. At ff_cold the share shifts dominate: dac_share on dac_core
+alone leaves the step-1 mid 2.57 mV high at a span of 0.8 V and 3.74 mV high at 0.2 V, which the
+fit carries to the smaller spans as a 4.1 mV shift at each mid short.
+
+## Agreement with the transistors
+
+model/agreement.py gives the model's codes for any DC inputs at a corner, with the trim words
+fixed at code 32 as adc_dc fixes them. As a post script of adc_dc (`post = "python3 -m
+model.agreement"`), it reads code_a and code_b from the deck's run.log, converts the same two
+inputs of the run's dc_group on a model whose parameters come from that run's own block
+simulations (in the subfolder model of the run folder), and prints agreement_lsb, the larger
+of the two code differences. It prints nothing at 40 MHz, because the model's halves have no
+length. A post script gets SIGNOFF_HEADER and SIGNOFF_NETLIST, and adc_dc's netlist holds every
+block that the model needs. One hand run on a tt header, with code_a = 1 and code_b = 14 written
+in as the transistors' codes, gave model codes 0 and 13 and agreement_lsb = 1 in 54 CPU s. The
+model_agreement row has not been run.
+
+## What the model leaves out
+
+The model has no time inside a half. Buffer settling enters only as the residual when the
+output switch opens, and the error of a copy at 20 ns (the reference_settling row) is not
+used. The source shift of a waking buffer, comparator kickback, the idle buffers' tracking of
+their floating nodes and the trim switches' own charge in trim mode are not modelled. The
+comparator noise is an estimate from .noise at the latch nodes, because ngspice has no
+periodic noise analysis.
