@@ -182,6 +182,15 @@ run only by hand (`signoff sim crossings/rutsar-crossings.toml BENCH --corner tt
 | sample_switch | the sampling switch with its hold capacitor from a 1 kohm source, tracking and pedestal at 0.2, 0.6 and 1.0 V | track_tau_ns, track_error_mv, pedestal_mv, pedestal_low_mv, droop_uv_per_us | sample_pedestal; CI, crossings |
 | dac_driver | one level shifter and driver pair into a switch gate | guard_ns, energy_pj, static_na, switch_vtn_v, switch_vtp_v | switch_guard; CI, crossings |
 | bias_check | the bias block's branch currents | worst_error_pct, bias_power_mw | crossings |
+| adc_sndr | command (`python3 -m model.sndr`): block simulations of the comparators, buffers, dac_core, sample_switch and bias at the run's corner and sample, the production trim on the real-number model, then 1024 samples of a 509-cycle sine at -0.5 dBFS | sndr_db, enob, trim words, untrimmed and trimmed offsets, every model parameter | sndr, sndr_stretch; CI |
+| model_trim | command (`python3 -m model.trim_check`): comparator tables from block simulations, the production trim on the model, residual at the corner | trimmed_offset_mv, trim words | model_trim_offset; CI |
+| comparator_balance | command: DC balance of the comparator against noise-free transient bisection (doc/model.md) | offsets and trim steps by both methods | by hand (crossings configuration) |
+| ctrl_bench | command (`python3 benches/ctrl_bench.py`): the controller around the ideal charge model in Verilator at 20 and 40 MHz, every code, swap flag, trim entry and exit, and the Icarus reset test | failures, unknown_outputs | logic_bench, logic_reset; CI |
+| ctrl_flow | command (`python3 flow/ctrl_flow.py`): rtl/ctrl.sv through the kit's OpenROAD flow to routing, then each corner alone with a 5% derate (doc/ctrl_flow.md) | route_violations, slack_slow_ns, slack_fast_ns, switch_skew_ns | logic_routed, logic_slack_slow, logic_slack_fast, switch_skew; CI |
+
+adc_dc runs `python3 -m model.agreement` after each 20 MHz run, which converts the same two inputs
+on the model with parameters from that run's own block simulations and prints agreement_lsb
+(row model_agreement).
 
 ## Layout of the repository
 
@@ -192,14 +201,15 @@ run only by hand (`signoff sim crossings/rutsar-crossings.toml BENCH --corner tt
 | rutsar.spice | the macro's top level, with the pins of the pin table |
 | sequencer.spice | the cosimulated controller, its result buffers and one drive for each switch control |
 | rtl/ | the controller in SystemVerilog |
-| model/ | behavioural models (the charge model of the DAC used by the controller's check) |
+| model/ | the real-number model of the macro under Verilator with its benches (doc/model.md), and the ideal charge model that the controller's benches use |
+| flow/ | the controller's OpenROAD flow and its timing scripts (doc/ctrl_flow.md) |
 | benches/ | ngspice testbenches |
 | trim/ | the production trim procedure and its ngspice device |
 | tools/ | scripts that type out the regular schematics (dac_core, comparator), the power table by block (power_table.py) and the measure of the layout's own rules (layout_rules.py) |
 | layout/ | the Magic script that draws dac_core (doc/dac_core_layout.md) |
 | crossings/ | the configuration of the crossing runs, outside CI (`make crossings`, results in doc/crossings.md) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and notes on design failures |
+| doc/ | the datasheet, the design review table, notes on the model, the flow, the layout and the crossings, and notes on design failures |
 
 ## CPU time
 
