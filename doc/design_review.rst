@@ -64,8 +64,12 @@ not been made yet says so.
    * - R7
      - The error budget was closed at step 1 only.
      - serious
-     - Budget kept at the step-4 thresholds in the datasheet.
-     - ``adc_sndr`` with the copy chain in the model, not built yet.
+     - Budget kept at the step-4 thresholds in the README. The model carries each buffer's
+       residual and copy-end shift, buf_end's join and the share shifts into every step.
+     - ``adc_sndr`` with the copy chain in the model: 38.57 dB worst of 20 at tt and 34.64 dB
+       at ff_cold against 43 dB (signoff sim on the model branch, build/runs/sndr_tt20 and
+       sndr_ff20, 2026-12-25), so the row sndr is open. Taking the join out of the model gains
+       3 to 6 dB (doc/model.md).
    * - R8
      - The CI estimate counted only the whole-circuit runs.
      - serious
