@@ -80,8 +80,11 @@ def main():
         vddd = float(env["SIGNOFF_VDDD"])
         celsius = float(env["SIGNOFF_TEMP"])
         seed = int(env.get("SIGNOFF_SEED") or 0)
-        group = int(env.get("SIGNOFF_DC_GROUP") or 1)
+        group_value = float(env["SIGNOFF_DC_GROUP"])
         rate = float(env.get("SIGNOFF_FCLK_MHZ") or 20)
+        if group_value != int(group_value):
+            raise ValueError(f"dc_group {group_value:g} is not a whole number")
+        group = int(group_value)
     except (KeyError, ValueError) as error:
         print(f"agreement: bad environment: {error}", file=sys.stderr)
         return 2
