@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,cells/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists cosim test sim power-table crossings clean
+.PHONY: all netlists cosim test sim power-table crossings clean plots
 
 all: netlists cosim layout extract
 
@@ -79,6 +79,12 @@ test: all
 
 clean:
 	rm -rf build
+
+# the datasheet's plots from a sign-off run: dac_settle at tt and the worst adc_sndr sample
+PLOT_RUN ?= build/signoff/rutsar
+plots:
+	python3 -m pip show matplotlib > /dev/null 2>&1 || python3 -m pip install --quiet matplotlib
+	python3 tools/datasheet_plots.py --settle $(PLOT_RUN) --sndr-runs $(PLOT_RUN)/spec/adc_sndr --out doc
 
 # dac_core layout, drawn by its Magic script
 

@@ -3,6 +3,7 @@
 
 import argparse
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -85,7 +86,7 @@ def settling(run, deck, out):
     axis.legend(fontsize=7, loc="upper right")
     axis.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.02, 1, 0.94))
-    save(figure, out, f"dac_settle at tt: {node}, conversion {conversion}, step {step} ({run})")
+    save(figure, out, f"dac_settle at tt, v({node}), conversion {conversion}, step {step}")
 
 
 # transfer curve of the model
@@ -117,7 +118,7 @@ def transfer(table, out):
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.02, 1, 0.95))
-    save(figure, out, f"model transfer curve ({table})")
+    save(figure, out, "model transfer curve, trimmed")
     return float(np.nanmax(np.abs(dnl))), float(np.nanmax(np.abs(inl)))
 
 
@@ -142,8 +143,20 @@ def spectrum(codes_file, out):
     axis.text(0.02, -10, f"SNDR {sndr:.1f} dB", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.02, 1, 0.94))
-    save(figure, out, f"adc_sndr spectrum, {codes.size} samples ({codes_file})")
+    save(figure, out, f"adc_sndr spectrum, {codes.size} samples of a {signal}-cycle sine")
     return sndr
+
+
+def worst_sample(folder):
+    """The adc_sndr run folder with the lowest sndr_db under folder."""
+    found = []
+    for log in Path(folder).glob("*/command.log"):
+        match = re.search(r"^sndr_db = (\S+)$", log.read_text(), re.M)
+        if match:
+            found.append((float(match.group(1)), log.parent))
+    if not found:
+        raise PlotError(f"{folder}: no adc_sndr run with sndr_db")
+    return min(found)
 
 
 def main():
@@ -151,20 +164,31 @@ def main():
     parser.add_argument("--settle", help="run folder of dac_settle at tt")
     parser.add_argument("--deck", default="benches/dac_settle.sp")
     parser.add_argument("--transfer", help="model ramp table: input voltage and code")
-    parser.add_argument("--codes", help="adc_sndr codes of the worst sample")
+    parser.add_argument("--codes", help="adc_sndr codes of one sample")
+    parser.add_argument("--sndr-runs", help="adc_sndr's folder of runs, whose worst sample is plotted")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--work", default="build/plots", help="folder for the model's ramp table")
     args = parser.parse_args()
     out = Path(args.out)
-    if not (args.settle or args.transfer or args.codes):
+    if not (args.settle or args.transfer or args.codes or args.sndr_runs):
         parser.error("nothing to plot")
     try:
         if args.settle:
             settling(args.settle, args.deck, out / "settling.png")
-        if args.transfer:
-            dnl, inl = transfer(args.transfer, out / "transfer.png")
+        codes, table = args.codes, args.transfer
+        if args.sndr_runs:
+            value, folder = worst_sample(args.sndr_runs)
+            print(f"worst sample: {folder} ({value:.2f} dB)")
+            codes = folder / "codes.txt"
+            Path(args.work).mkdir(parents=True, exist_ok=True)
+            table = Path(args.work) / "ramp.txt"
+            if subprocess.run([sys.executable, "-m", "model.ramp", str(folder), str(table)]).returncode:
+                raise PlotError("the model's ramp failed")
+        if table:
+            dnl, inl = transfer(table, out / "transfer.png")
             print(f"dnl_lsb = {dnl:.3f}\ninl_lsb = {inl:.3f}")
-        if args.codes:
-            print(f"sndr_db = {spectrum(args.codes, out / 'spectrum.png'):.2f}")
+        if codes:
+            print(f"sndr_db = {spectrum(codes, out / 'spectrum.png'):.2f}")
     except (OSError, ValueError, PlotError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
