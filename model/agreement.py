@@ -59,6 +59,21 @@ def group_inputs(group):
     return [VREF2 + (code + 0.5) * LSB for code in codes], list(codes)
 
 
+def deck_header(run_deck, out):
+    """The header that signoff wrote at the top of a deck, up to its cells.
+
+    A deck bench's post gets a SIGNOFF_HEADER path where no file was written, so the block
+    simulations take the models, options and temperature of the deck itself.
+    """
+    lines = Path(run_deck).read_text().splitlines()
+    try:
+        end = lines.index(".include cells.spice")
+    except ValueError:
+        raise ValueError(f"{run_deck} has no '.include cells.spice' line") from None
+    Path(out).write_text("\n".join(lines[:end]) + "\n")
+    return str(out)
+
+
 def transistor_codes(log):
     found = {}
     for line in Path(log).read_text().splitlines():
@@ -99,6 +114,10 @@ def main():
         transistors = transistor_codes(folder / "run.log")
         work = folder / "model"
         work.mkdir(exist_ok=True)
+        if not Path(header).exists():
+            header = deck_header(folder / "run.sp", work / "header.spice")
+        if not Path(netlist).exists():
+            netlist = str(folder / "cells.spice")
         model = model_codes(work, header, netlist, vdd, vddd, celsius, seed, inputs)
         difference = agreement_lsb(model, transistors)
     except (SimulationError, BlockError, ModelError, DeviceError, OSError, ValueError) as error:
