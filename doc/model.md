@@ -207,10 +207,20 @@ model.agreement"`), it reads code_a and code_b from the deck's run.log, converts
 inputs of the run's dc_group on a model whose parameters come from that run's own block
 simulations (in the subfolder model of the run folder), and prints agreement_lsb, the larger
 of the two code differences. It prints nothing at 40 MHz, because the model's halves have no
-length. A post script gets SIGNOFF_HEADER and SIGNOFF_NETLIST, and adc_dc's netlist holds every
-block that the model needs. One hand run on a tt header, with code_a = 1 and code_b = 14 written
-in as the transistors' codes, gave model codes 0 and 13 and agreement_lsb = 1 in 54 CPU s. The
-model_agreement row has not been run.
+length. adc_dc's netlist holds every block that the model needs. A deck's post script is given
+a SIGNOFF_HEADER path where no file was written, so the block simulations take the models,
+options and temperature from the lines that signoff wrote at the top of the deck's run.sp.
+The post script on the tt run of dc_group 1 (build/runs/dc_ext_tt_g1, 2026-12-25, run by hand
+with the run's environment) gave model codes 0 and 13 against the transistors' 0 and 13, so
+agreement_lsb = 0, in 51 CPU s.
+
+model/trim_check.py is the model_trim bench. It takes only the comparators from block
+simulations, trims the model with trim/search.py at 27 C and prints the worst residual at the
+corner at 0.2, 0.6 and 1.0 V (row model_trim_offset). At tt it gave 0.17 mV (signoff sim,
+build/runs/model_trim_tt, 2026-12-25) in 33 CPU s.
+
+model/ramp.py converts a slow ramp, eight inputs a code, on the model build, parameters and
+trim words of one adc_sndr run folder, for the datasheet's transfer curve (`make plots`).
 
 ## What the model leaves out
 
