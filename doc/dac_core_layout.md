@@ -90,5 +90,10 @@ above 50 um. It runs from `make test` through tests/test_layout_rules.py, which 
 layout and holds the script to zero violations on it, and from `make layout-rules`. On this
 layout it reports 470.5 um2 of N+ area, 2 substrate ties and no violation.
 
-Not run: the whole circuit with the extracted dac_core (rutsar.toml still simulates the
-schematic), antenna and density rules, and mismatch of the units.
+The whole-circuit decks of signoff/rutsar.toml take the netlist that `signoff extract` writes
+from this layout (`make extract`, doc/failures/dac-core-extracted-in-whole-circuit.md). At tt
+(signoff sim, 2026-12-25) adc_sine gave 0.54 LSB (build/runs/sine_ext_tt), and dac_settle gave
+2.88 mV of settling error, 1.74 LSB of threshold error and 5.65 mV at the quarter points after
+the first step-1 share (build/runs/settle_ext_tt).
+
+Not run: antenna and density rules, and mismatch of the units.
