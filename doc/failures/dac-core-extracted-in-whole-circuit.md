@@ -26,3 +26,10 @@ its [[cell]] takes the extracted netlist (dac_settle instantiates dac_core itsel
 [[cell]] rutsar takes build/extracted/rutsar.spice, so adc_sine, adc_dc and trim_mode hold
 the extracted core too. The run folders' cells.spice now include those files. The crossing
 configuration got the dac_core change, and its dac_share figures came out unchanged.
+
+The sign-off run of a clean clone of cc59fb2 (2026-12-25) then stopped dc_codes and
+model_agreement with "schematic of rutsar: there is no file cells/rutsar.spice", since a row
+at every corner also needs the cell's schematic. The [[cell]] rutsar now names both, the
+schematic rutsar.spice and the netlist that the decks simulate, and a short run of dc_codes
+started its adc_dc runs on build/extracted/rutsar.spice.
+
