@@ -40,30 +40,47 @@ rutsar.spice carries these pins in this order.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) and names its run.
-"sign-off run" is `signoff run signoff/rutsar.toml` from `.ci/run` in a clean clone of commit
-42b765f on 2026-12-24 (the circuit of the current commit; later commits changed documents and
-signoff/pending only); "signoff sim" and the block benches were single benches run while designing.
+"Sign-off run" is `signoff run signoff/rutsar.toml` from `.ci/run` in a clean clone of commit
+cc59fb2 on 2026-12-25. Its whole-circuit decks hold the dac_core extracted from its layout, and
+the other blocks are schematic netlists. dc_codes and model_agreement did not run there (the
+configuration named no schematic for rutsar, since mended), so their figures come from the
+sign-off run of 8ce7274 where that is named, and otherwise from single benches run with
+`signoff sim` while designing.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt (adc_sine) | at most 1 LSB | 1.54 LSB, not met | tt | sign-off run, transistors |
-| power (adc_sine) | at most 2.7 mW | 3.00 mW, not met | tt | sign-off run, transistors |
-| dc_codes (adc_dc) | at most 1 LSB | 0 LSB in 2 runs, 1 LSB in 26, 2 LSB in 4 (groups 4 and 6 at tt, 2 and 5 at ff_cold), not met | 8 groups at 4 corners | sign-off run, transistors |
-| rate_5msps (stretch) | at most 1 LSB | 11 to 111 LSB | tt, 8 groups at 40 MHz | sign-off run, transistors |
-| comparator_offset | at most 1.5 mV | 0.78 mV worst of 18 samples; samples 5 and 6 stopped on a too-small timestep, so the row is open | tt | sign-off run |
-| comparator_offset_untrimmed | reported | sigma 1.24 mV (18 samples, comparator 1) | tt | the same run |
-| comparator_noise (own row) | at most 0.5 mV rms | 0.23 / 0.28 / 0.19 / 0.19 mV, an estimate from .noise | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| buffer_offset | sigma at most 0.7 mV | 0.659 mV at 0.2, 0.6 and 1.0 V | tt | sign-off run, 20 samples |
-| buffer_phase_margin | at least 55 deg | 72.1 / 75.7 / 76.2 / 66.0 deg | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| reference_settling (dac_settle) | at most 0.5 mV at 20 ns | 2.76 / 9.35 / 3.68 / 2.24 mV, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, final value from stretched holds of the same run |
-| threshold_accuracy (own row, dac_settle) | at most 0.5 LSB | 1.52 / 1.32 / 0.91 / 1.62 LSB, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| copy end, source shift and join (dac_settle) | 0.1 / 0.1 / 0.4 mV (budget) | copy end 2.27 / 1.44 / 1.91 / 3.32 mV; join (also the worst source shift) 5.41 / 4.25 / 4.46 / 6.62 mV | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| trim_mode_decisions (own row) | at least 1 | 0.43, not met | tt | sign-off run, transistors |
-| cosim_bit_order (own row) | 0 errors | 0 | tt | sign-off run |
-| quarter points after step-1 share (dac_settle) | | 4.30 / 2.83 / 3.25 / 3.11 mV first conversion, 4.41 / 3.22 / 3.26 / 3.58 mV in steady state | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| smallest break-to-make gap (dac_settle) | at least 1 ns (plan) | 2.37 / 3.56 / 2.05 / 1.60 ns | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| sndr, model_agreement, logic rows | | not built | | |
+| conversion_tt (adc_sine) | at most 1 LSB | 0.54 LSB, met | tt | sign-off run, transistors, extracted dac_core |
+| power (adc_sine) | at most 2.7 mW | 3.09 mW, not met | tt | sign-off run |
+| dc_codes (adc_dc) | at most 1 LSB | 1 LSB at tt, dc_group 1 (signoff sim, build/runs/dc_ext_tt_g1b); the other runs are not made yet | 8 groups at 4 corners | signoff sim |
+| model_agreement (adc_dc with model.agreement) | at most 1 LSB | 0 LSB at tt, dc_group 1 (signoff sim, build/runs/dc_ext_tt_g1b); the other runs are not made yet | 8 groups at 4 corners | signoff sim |
+| rate_5msps (stretch) | at most 1 LSB | 1 to 18 LSB, not met | tt, 8 groups at 40 MHz | sign-off run |
+| sndr (adc_sndr, model) | at least 43 dB in each of 20 samples | worst 38.56 / 42.15 / 42.06 / 34.60 dB, 52 of 80 samples below, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model with parameters from schematic blocks and the extracted dac_core |
+| sndr_stretch | at least 46 dB | 79 of 80 samples below | all four | sign-off run |
+| comparator_offset (comparator_trim) | at most 1.5 mV | 0.525 mV worst of 20 samples, met | tt, residual from -40 to 105 C | sign-off run, schematic |
+| comparator_offset_untrimmed | reported | sigma 1.96 / 1.14 / 1.64 mV (comparators 1 / 2 / 3, 20 samples) | tt | sign-off run |
+| buffer_offset | sigma at most 0.7 mV | 0.659 mV at 0.2, 0.6 and 1.0 V, met | tt, 20 samples | sign-off run, schematic |
+| buffer_phase_margin (buffer_ac) | at least 55 deg | 70.6 / 74.4 / 74.5 / 64.1 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| reference_settling (dac_settle) | at most 0.5 mV at 20 ns | 2.88 / 10.14 / 3.82 / 2.69 mV, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, extracted dac_core, final value from stretched holds of the same run |
+| logic_bench, logic_reset (ctrl_bench) | 0 | 0 failures, 0 unknown bits, met | no corner | sign-off run |
+| logic_slack_slow, logic_slack_fast, logic_routed (ctrl_flow) | at least 0 ns, 0 violations | 0.373 ns, 0.128 ns, 0 violations, met | slow and fast Liberty | sign-off run |
+| threshold_accuracy (own row, dac_settle) | at most 0.5 LSB | 1.74 / 1.72 / 1.69 / 2.53 LSB, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| trim_mode_decisions (own row) | at least 1 | 1, met | tt | sign-off run, transistors |
+| cosim_bit_order (own row) | 0 errors | 0, met | tt | sign-off run |
+| model_trim_offset (own row, model_trim) | at most 1.5 mV | 0.17 / 0.20 / 0.17 / 0.15 mV, met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model |
+| comparator_noise (own row) | at most 0.5 mV rms | 0.23 / 0.28 / 0.20 / 0.19 mV, an estimate from .noise, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| sample_pedestal (own row) | within 1.5 mV | -1.01 / +1.01 / +0.90 / -2.27 mV worst, not met at ff_cold | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| switch_guard (own row, dac_driver) | at least 1 ns | 2.46 / 3.73 / 2.23 / 1.63 ns, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| buffer_idle_phase_margin (own row) | at least 45 deg | 51.2 / 53.0 / 57.3 / 46.8 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| switch_skew (own row, ctrl_flow) | at most 0.5 ns | 0.27 ns, met | slow and fast Liberty | sign-off run |
+| quarter_points (signoff/dac_core.toml, dac_share) | at most 1.18 mV | 0.54 to 0.87 mV, met | four corners | sign-off run, dac_core extracted alone |
+| copy end, source shift and join (dac_settle) | 0.1 / 0.1 / 0.4 mV (budget) | copy end 1.53 / 1.35 / 1.41 / 2.28 mV; join (also the worst source shift) 4.15 / 3.02 / 3.01 / 5.17 mV | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| quarter points after the step-1 share (dac_settle) | | 5.65 / 2.93 / 4.57 / 1.32 mV first conversion, 5.58 / 3.33 / 4.60 / 1.81 mV in steady state | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| smallest break-to-make gap (dac_settle) | at least 1 ns (plan) | 2.31 / 3.45 / 1.98 / 1.56 ns | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+
+The five planted faults of the two configurations, each a patch in tests/cases/ applied to a copy
+(dac_core_unmatched_wire on quarter_points, dac_driver_short_delay on switch_guard,
+comparator_msb_slice_swapped on model_trim_offset, ctrl_swap_stuck on logic_bench and
+gated_cmp_clk on switch_skew), were each caught by their rows in the sign-off run.
 
 Block figures from the cells' own benches (signoff sim, schematic, nominal devices):
 
@@ -77,14 +94,15 @@ Block figures from the cells' own benches (signoff sim, schematic, nominal devic
 | buffer | supply idle / on (uA) | 121 / 470 | 119 / 462 | 119 / 437 | 124 / 466 |
 | buffer | start-up after a 200 ns supply ramp (us) | 0.49 | 0.53 | 0.49 | 0.47 |
 
-The comparator rows come from comparator_noise and comparator_speed (signoff sim, 2026-12-24);
-the comparator's rows at the first three corners before that were 0.78 / 0.93 / 0.64 mV by an
-estimate at the output node.
+The comparator rows come from comparator_noise and comparator_speed (signoff sim, 2026-12-24).
+After the comparator's trim reference moved onto a replica of its pair, comparator_noise gave
+the same figures and comparator_speed 10.42 ns at tt (signoff sim, build/runs/cnoise_b and
+cspeed_tt_b, 2026-12-25; doc/failures/comparator-trim-temperature.md).
 
-The whole circuit's codes sit up to two LSB low near the bottom of the range at tt: the step-4
-thresholds of an input near 10 LSB are over 1 LSB high. dac_settle at tt puts the worst of it on
-buf_end's join and on the step-1 mid, which buf_mid's idle slewing pulls; the attempts so far
-are in doc/failures/conversion-tt-attempts.md; a narrower pair for buf_end was tried and not
+With the extracted dac_core the whole circuit keeps every code of adc_sine within 0.54 LSB at tt.
+The threshold nodes are still 1.7 to 2.5 LSB off at compare time over dac_settle's code paths.
+The largest part is buf_end's join, which moves a holder 3.0 to 5.2 mV at step 2, and the model
+puts most of the lost SNDR on it (doc/model.md). A narrower pair for buf_end was tried and not
 adopted (doc/failures/buffer-end-narrow-pair.md).
 
 ## Power
@@ -92,7 +110,9 @@ adopted (doc/failures/buffer-end-narrow-pair.md).
 Average power of each block over the eight conversions of adc_sine at tt, from one transient with
 a 0 V meter in every supply pin of the top level (`make power-table`, tools/power_table.py, on the
 adc_sine run of 2026-12-24, run folder build/power/blocks, 2026-12-25). The meters add up to the
-bench's own figure, 3.00 mW, against the specification's 2.7 mW.
+bench's own figure, 3.00 mW, against the specification's 2.7 mW. The table was made before the
+comparator's replica trim reference and the extracted dac_core. The sign-off run gives 3.09 mW
+in all with both, and the table has not been made again.
 
 | Block | Supply | Power (uW) | Plan (uW) |
 |---|---|---|---|
@@ -113,25 +133,26 @@ idle current is what the power row turns on.
 Errors are budgeted at the step-4 thresholds, where an LSB is 3.125 mV. A DC input in mid-code
 keeps its code within one LSB while the sum stays under 1.5 LSB (4.7 mV); a sine sample keeps
 conversion_tt while it stays under 1 LSB. The targets are those of the plan, with the sampling
-pedestal added. Figures are from the sign-off run of 42b765f unless another run is named.
+pedestal added. Figures are from the sign-off run (cc59fb2, extracted dac_core) unless another
+run is named.
 
 | Error source | Target | Measured (tt / ss_hot / ss_cold / ff_cold) |
 |---|---|---|
-| capacitor ratio with node loads, quarter points after the step-1 share | 0.25 LSB (0.8 mV) | 4.30 / 2.83 / 3.25 / 3.11 mV (first conversion) |
-| switch charge left on a node at each copy end | 0.1 mV | 2.27 / 1.44 / 1.91 / 3.32 mV |
+| capacitor ratio with node loads, quarter points after the step-1 share | 0.25 LSB (0.8 mV) | 5.65 / 2.93 / 4.57 / 1.32 mV in the whole circuit (first conversion); 0.54 to 0.87 mV on dac_core alone (dac_share) |
+| switch charge left on a node at each copy end | 0.1 mV | 1.53 / 1.35 / 1.41 / 2.28 mV |
 | comparator kickback on vin_hold, other comparators driven hard | 0.3 mV | -0.04 / -0.12 / 0.01 / 0.00 mV (comparator_kick, signoff sim) |
-| buf_end joining its holder | 0.4 mV | 5.41 / 4.25 / 4.46 / 6.62 mV |
-| settling of each copy 20 ns after its recycle edge | 0.25 mV (row 0.5) | 2.76 / 9.35 / 3.68 / 2.24 mV |
+| buf_end joining its holder | 0.4 mV | 4.15 / 3.02 / 3.01 / 5.17 mV |
+| settling of each copy 20 ns after its recycle edge | 0.25 mV (row 0.5) | 2.88 / 10.14 / 3.82 / 2.69 mV |
 | buffer offset, sigma | 0.5 mV (row 0.7) | 0.659 mV (tt, 20 samples) |
-| comparator offset after trim | 0.75 mV (row 1.5) | 0.78 mV worst of 18 samples (tt) |
+| comparator offset after trim | 0.75 mV (row 1.5) | 0.525 mV worst of 20 samples (tt, -40 to 105 C) |
 | comparator noise, rms | 0.5 mV with kT/C | 0.23 / 0.28 / 0.19 / 0.19 mV, an estimate from .noise |
 | kT/C of the 1 pF hold, rms | | 0.064 mV at 27 C |
-| sampling pedestal on vin_hold, 0.2 to 1.0 V | 0.5 LSB (1.5 mV, row sample_pedestal) | -1.01 to +0.80 / -0.31 to +1.01 / -0.73 to +0.90 / -2.27 to +0.22 mV (sample_switch, signoff sim, build/runs/blocks4, 2026-12-25) |
+| sampling pedestal on vin_hold, 0.2 to 1.0 V | 0.5 LSB (1.5 mV, row sample_pedestal) | -1.01 to +0.80 / -0.31 to +1.01 / -0.73 to +0.90 / -2.27 to +0.22 mV (sample_switch, signoff sim, build/runs/blocks4, 2026-12-25; the sign-off run gives the same worst values) |
 
 The pedestal rises by about 2 mV over the input range at every corner, so it acts mostly as a
 gain error of about 0.25% and a small offset. Its bottom end at ff_cold misses the target
 (doc/failures/sample-pedestal-ff-cold.md). The copy chain's entries (copy end, join, settling)
-are each several times their targets and set the threshold errors of 0.9 to 1.6 LSB.
+are each several times their targets and set the threshold errors of 1.7 to 2.5 LSB.
 
 ## Using it
 
