@@ -119,8 +119,8 @@ not been made yet says so.
      - The final value comes from the same run: the four code paths are converted again with
        the hold half of every recycle stretched to 100 ns, so each node keeps its charge
        history (B11).
-     - ``dac_settle`` (``error_mv``). 2.76 / 9.35 / 3.68 / 2.24 mV at tt / ss_hot / ss_cold /
-       ff_cold (sign-off run of 42b765f), so reference_settling is open.
+     - ``dac_settle`` (``error_mv``). 2.88 / 10.14 / 3.82 / 2.69 mV at tt / ss_hot / ss_cold /
+       ff_cold (sign-off run of a clean clone of cc59fb2, extracted dac_core, 2026-12-25), so reference_settling is open.
 
 Review of the first circuit
 ---------------------------
@@ -145,14 +145,14 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
        the fast edge and sleeps about 2 ns after its switches open. That left 3.5 to 5.9 mV,
        because the soft buffer output hands more than half of an 8 um switch's charge to the
        node; the node-side dummies of the 16 output switches went from 4 um to 4.9 um.
-     - ``dac_settle`` ``copy_end_mv`` (budget 0.1 mV per opening): 2.27 / 1.44 / 1.91 / 3.32 mV at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of 42b765f, 2026-12-24); not met
+     - ``dac_settle`` ``copy_end_mv`` (budget 0.1 mV per opening): 1.53 / 1.35 / 1.41 / 2.28 mV at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of cc59fb2, extracted dac_core, 2026-12-25); not met
    * - B2
      - The copy's source node dipped 12 mV as the copy started and kept +0.44 mV.
      - serious
      - Open. A buffer revision that parked its enable nodes kept 0.03 to 0.09 mV in
        buffer_step but broke the joins in the whole circuit and was not adopted
        (doc/failures/buffer-fast-wake-revision.md).
-     - ``dac_settle`` ``source_shift_mv`` (0.1 mV): 5.41 / 4.25 / 4.46 / 6.62 mV at tt / ss_hot / ss_cold / ff_cold, each at a step-2 join (sign-off run of a clean clone of 42b765f, 2026-12-24); not met
+     - ``dac_settle`` ``source_shift_mv`` (0.1 mV): 4.15 / 3.02 / 3.01 / 5.17 mV at tt / ss_hot / ss_cold / ff_cold, each at a step-2 join (sign-off run of a clean clone of cc59fb2, extracted dac_core, 2026-12-25); not met
    * - B3
      - buf_end's 43 fF of non-bootstrapped input dropped the kept end 1.5 LSB at step 2.
      - serious
@@ -164,14 +164,14 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
        of the pair's overlap (30 fF against 43.6 fF) met phase margin and offset but settled
        worse and did not lower the join in dac_settle, and was not adopted
        (doc/failures/buffer-end-narrow-pair.md).
-     - ``dac_settle`` ``join_mv`` (0.4 mV): 5.41 / 4.25 / 4.46 / 6.62 mV at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of 42b765f, 2026-12-24); not met
+     - ``dac_settle`` ``join_mv`` (0.4 mV): 4.15 / 3.02 / 3.01 / 5.17 mV at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of cc59fb2, extracted dac_core, 2026-12-25); not met. In the model, taking the join out gains 3 to 6 dB of SNDR (doc/model.md)
    * - B4
      - Threshold errors built up unseen: at step 3 the mid sat 3.6 LSB low and a code came
        out 63 for 58.55 LSB.
      - serious
      - dac_settle prints the worst threshold error at compare time over four code paths
        that recycle every code at steps 1 to 3, with a project row of 0.5 LSB.
-     - ``threshold_accuracy`` row: 1.52 / 1.32 / 0.91 / 1.62 LSB at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of 42b765f, 2026-12-24); not met
+     - ``threshold_accuracy`` row: 1.74 / 1.72 / 1.69 / 2.53 LSB at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of cc59fb2, extracted dac_core, 2026-12-25); not met. conversion_tt is met there (0.54 LSB at tt)
    * - B5
      - Copies were 1.2 mV off 20 ns after the edge while buffer_ac read 72 degrees on a copy
        of the cell.
@@ -179,7 +179,7 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
      - Open. The slow part is the loop's own time constant with a floating source and the
        class-AB transition at wake, which no break at a pin shows. The faster-waking revision
        was not adopted (B2).
-     - ``reference_settling``: 2.76 / 9.35 / 3.68 / 2.24 mV at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of 42b765f, 2026-12-24); not met
+     - ``reference_settling``: 2.88 / 10.14 / 3.82 / 2.69 mV at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of cc59fb2, extracted dac_core, 2026-12-25); not met
    * - B6
      - Leaving trim mode sent two false DONE strobes, and the even half decoded the raw
        TRIM pin.
