@@ -18,6 +18,6 @@ other run of this case was made.
 ## Fix
 
 None yet. dc_codes stays in signoff/pending with this case named. The next runs to make are
-the same case with the nodes of the extracted dac_core saved near 693 ns, and with the
-rshunt option that the trim device needed for its floating nodes
+the same case with the nodes of the extracted dac_core saved near 693 ns, and with a smaller
+largest step than the deck's 5 ns, which ended the timestep stops of the trim device
 (doc/failures/comparator-trim-timestep.md).
