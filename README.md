@@ -44,15 +44,15 @@ rutsar.spice carries these pins in this order.
 cc59fb2 on 2026-12-25. Its whole-circuit decks hold the dac_core extracted from its layout, and
 the other blocks are schematic netlists. dc_codes and model_agreement did not run there (the
 configuration named no schematic for rutsar, since mended), so their figures come from the
-sign-off run of 8ce7274 where that is named, and otherwise from single benches run with
-`signoff sim` while designing.
+sign-off run of a clean clone of 8ce7274 on the same day, whose circuit and benches are the
+same.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | conversion_tt (adc_sine) | at most 1 LSB | 0.54 LSB, met | tt | sign-off run, transistors, extracted dac_core |
 | power (adc_sine) | at most 2.7 mW | 3.09 mW, not met | tt | sign-off run |
-| dc_codes (adc_dc) | at most 1 LSB | 1 LSB at tt, dc_group 1 (signoff sim, build/runs/dc_ext_tt_g1b); the other runs are not made yet | 8 groups at 4 corners | signoff sim |
-| model_agreement (adc_dc with model.agreement) | at most 1 LSB | 0 LSB at tt, dc_group 1 (signoff sim, build/runs/dc_ext_tt_g1b); the other runs are not made yet | 8 groups at 4 corners | signoff sim |
+| dc_codes (adc_dc) | at most 1 LSB | at most 1 LSB in 30 runs, 2 LSB at ss_hot dc_group 5, not met; ff_cold dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | 8 groups at 4 corners | sign-off run of 8ce7274 |
+| model_agreement (adc_dc with model.agreement) | at most 1 LSB | worst 2 / 2 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | 8 groups at 4 corners | sign-off run of 8ce7274 |
 | rate_5msps (stretch) | at most 1 LSB | 1 to 18 LSB, not met | tt, 8 groups at 40 MHz | sign-off run |
 | sndr (adc_sndr, model) | at least 43 dB in each of 20 samples | worst 38.56 / 42.15 / 42.06 / 34.60 dB, 52 of 80 samples below, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model with parameters from schematic blocks and the extracted dac_core |
 | sndr_stretch | at least 46 dB | 79 of 80 samples below | all four | sign-off run |

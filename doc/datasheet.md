@@ -79,11 +79,11 @@ of the specification and of the project's own rows.
 | Resolution | | 8 bits | | | |
 | Conversion rate | | 2.5 MS/s, eight clocks of 20 MHz | | | |
 | Code error, eight conversions of a full-scale sine from power-up | at most 1 LSB | 0.54 LSB | tt | extracted | S1 |
-| Code error, sixteen DC inputs | at most 1 LSB | 1 LSB at tt, dc_group 1 (signoff sim, build/runs/dc_ext_tt_g1b); the other runs are not made yet | four corners | extracted | S2 |
+| Code error, sixteen DC inputs | at most 1 LSB | at most 1 LSB in 30 runs, 2 LSB at ss_hot dc_group 5, not met; ff_cold dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | four corners | extracted | S2 |
 | Code error at 5 MS/s (40 MHz clock), stretch | at most 1 LSB | 1 to 18 LSB | tt | extracted | S1 |
 | SNDR, 509-cycle sine at -0.5 dBFS, worst of 20 trimmed samples | at least 43 dB | 38.56 / 42.15 / 42.06 / 34.60 dB | tt / ss_hot / ss_cold / ff_cold | model | S1 |
 | DNL and INL, trimmed, 2048-point ramp | | 5.4 and 6.0 LSB worst, 57 missing codes | ff_cold, worst adc_sndr sample (sample 10) | model | S1, `make plots` |
-| Model against transistors, sixteen DC inputs | at most 1 LSB | 0 LSB at tt, dc_group 1 (signoff sim, build/runs/dc_ext_tt_g1b); the other runs are not made yet | four corners | model and extracted | S2 |
+| Model against transistors, sixteen DC inputs | at most 1 LSB | worst 2 / 2 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | four corners | model and extracted | S2 |
 | Total power at 2.5 MS/s | at most 2.7 mW | 3.09 mW | tt | extracted | S1 |
 | Comparator offset after trim at 27 C, -40 to 105 C, 0.2 to 1.0 V, worst of 20 samples | at most 1.5 mV | 0.525 mV | tt models | schematic | S1 |
 | Comparator offset before trim, sigma of 20 samples | reported | 1.96 / 1.14 / 1.64 mV (cmp_th1 / cmp_mid / cmp_th2) | tt | schematic | S1 |

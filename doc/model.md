@@ -199,6 +199,12 @@ The buf_end join (4.4% of the voltage between the holder and buf_mid's output at
 alone leaves the step-1 mid 2.57 mV high at a span of 0.8 V and 3.74 mV high at 0.2 V, which the
 fit carries to the smaller spans as a 4.1 mV shift at each mid short.
 
+The comparator's trim reference then moved onto a replica of its pair, and the sign-off run of
+a clean clone of cc59fb2 (2026-12-25) gave, over 20 samples at each corner: 38.56 to 44.53 dB
+at tt (19 below 43 dB), 42.15 to 46.39 dB at ss_hot (4 below), 42.06 to 43.70 dB at ss_cold
+(9 below) and 34.60 to 40.17 dB at ff_cold (all 20 below), 58 to 114 CPU s a run. The worst
+sample is sample 10 at ff_cold, as before.
+
 ## Agreement with the transistors
 
 model/agreement.py gives the model's codes for any DC inputs at a corner, with the trim words
@@ -213,6 +219,13 @@ options and temperature from the lines that signoff wrote at the top of the deck
 The post script on the tt run of dc_group 1 (build/runs/dc_ext_tt_g1, 2026-12-25, run by hand
 with the run's environment) gave model codes 0 and 13 against the transistors' 0 and 13, so
 agreement_lsb = 0, in 51 CPU s.
+
+In the sign-off run of a clean clone of 8ce7274 (2026-12-25) the post script ran after 31 of
+the 32 runs of dc_codes. The worst difference was 2 LSB at tt (dc_group 7), 2 at ss_hot
+(dc_group 1), 1 at ss_cold and 4 at ff_cold (dc_group 2: model 41, transistors 45), so the
+row model_agreement is not met. At ff_cold the model is off by 2 to 4 LSB in every group but
+1 and 5, in the same direction as the share shifts that its two-span fit carries to the
+smaller spans, which points at that fit.
 
 model/trim_check.py is the model_trim bench. It takes only the comparators from block
 simulations, trims the model with trim/search.py at 27 C and prints the worst residual at the
