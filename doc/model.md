@@ -224,8 +224,9 @@ In the sign-off run of a clean clone of 8ce7274 (2026-12-25) the post script ran
 the 32 runs of dc_codes. The worst difference was 2 LSB at tt (dc_group 7), 2 at ss_hot
 (dc_group 1), 1 at ss_cold and 4 at ff_cold (dc_group 2: model 41, transistors 45), so the
 row model_agreement is not met. At ff_cold the model is off by 2 to 4 LSB in every group but
-1 and 5, in the same direction as the share shifts that its two-span fit carries to the
-smaller spans, which points at that fit.
+1 and 5. The share shifts, which the two-span fit carries to the smaller spans and which
+dominate the model at ff_cold, are its least certain parameters, but no run has yet tied
+this disagreement to them.
 
 model/trim_check.py is the model_trim bench. It takes only the comparators from block
 simulations, trims the model with trim/search.py at 27 C and prints the worst residual at the
