@@ -238,5 +238,6 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
      - CI took 60 minutes.
      - minor
      - The whole-circuit decks use a 5 ns largest step and a 1 us reset wait.
-     - The README's CPU table from the sign-off run of 42b765f: CI took 74 minutes, over the
-       60 asked, because dac_settle's four runs (23.5 to 28.9 minutes) start after adc_dc's forty.
+     - The README's CPU table: CI took 73 minutes in the sign-off run of a clean clone of
+       8ce7274 (2026-12-25), with the model's benches and the controller's flow added, over
+       the 60 and 45 minutes asked; listed in signoff/pending.

@@ -234,23 +234,30 @@ on the model with parameters from that run's own block simulations and prints ag
 
 ## CPU time
 
-Wall time of each run in the sign-off run of CI on this machine (eight cores, eight runs at
-a time, so each run shares the machine with seven others). One whole conversion, about 1 us of
-clocked transient, takes about 6 CPU minutes at reltol 1e-3 and 12 at reltol 1e-4; one decision
-of three comparators in the trim bench takes 0.7 to 1.0 CPU s.
+Wall time of each run in the sign-off run of a clean clone of 8ce7274 (`.ci/run`, 2026-12-25) on
+this machine, eight cores with eight runs at a time, so each run shares the machine with seven
+others. One whole conversion, about 1 us of clocked transient, takes about 6 CPU minutes at
+reltol 1e-3 and 12 at reltol 1e-4. One decision of three comparators in the trim bench takes 0.7
+to 1.0 CPU s.
 
 | Bench | Runs | Minutes a run | Limit (`minutes`) |
 |---|---|---|---|
-| adc_dc | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 5.3 to 11.1 | 20 |
-| adc_sine | 1 | 18.5 | 30 |
-| trim_mode | 1 | 4.1 | 15 |
-| dac_settle | 4 | 23.5 to 28.9 | 40 |
-| comparator_trim | 20 (tt samples) | 0.7 to 3.5 (two stopped early) | 8 |
+| adc_dc, with the model's agreement after each 20 MHz run | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 4.5 to 6.3 (one stopped at 0.5 on a timestep) | 20 |
+| adc_sine | 1 | 16.0 | 30 |
+| adc_sndr | 80 (20 samples at 4 corners) | 0.9 to 1.7 | 4 |
+| trim_mode | 1 | 5.7 | 15 |
+| dac_settle | 4 | 18.5 to 22.0 | 40 |
+| comparator_trim | 20 (tt samples) | 2.8 to 3.7 | 8 |
+| model_trim | 4 | 0.6 to 0.9 | 4 |
+| ctrl_flow | 1 | 1.2 | 10 |
+| ctrl_bench | 1 | 0.2 | 3 |
 | comparator_noise | 4 | under 0.1 | 2 |
 | buffer_offset | 60 (20 samples at 3 inputs) | under 0.1 | 2 |
-| buffer_ac | 4 | 0.2 to 0.3 | 3 |
-| cosim_probe | 1 | 0.5 | 3 |
+| buffer_ac, dac_driver, sample_switch | 4 each | 0.2 to 0.4 | 3 |
+| cosim_probe | 1 | 0.4 | 3 |
 
-The whole of `.ci/run` took 74 minutes in that clean clone; the sign-off's spec check alone took
-72. dac_settle's four runs start after adc_dc's forty and set the end of the run, which is over
-the 45-minute target for CI (the specification aims at 30).
+The runs add up to about 485 CPU minutes. The whole of `.ci/run` took 73 minutes in that clean
+clone, and the sign-off's spec check alone took 70. That is over the 60 minutes that the first
+circuit was given and the 45 minutes asked of CI now (the specification aims at 30), so the CI
+time is listed in signoff/pending. dac_settle's four runs start once the other benches have
+taken the cores and set the end of the run.
