@@ -242,7 +242,7 @@ to 1.0 CPU s.
 
 | Bench | Runs | Minutes a run | Limit (`minutes`) |
 |---|---|---|---|
-| adc_dc, with the model's agreement after each 20 MHz run | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 4.5 to 6.3 (one stopped at 0.5 on a timestep) | 20 |
+| adc_dc, with the model's agreement after each 20 MHz run | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 3.7 to 6.3 (one stopped at 0.5 on a timestep) | 20 |
 | adc_sine | 1 | 16.0 | 30 |
 | adc_sndr | 80 (20 samples at 4 corners) | 0.9 to 1.7 | 4 |
 | trim_mode | 1 | 5.7 | 15 |
