@@ -51,10 +51,9 @@ def sndr_db(codes, cycles=CYCLES):
     return 10 * math.log10(signal / rest)
 
 
-def parameters(folder, header, netlist, vdd, vddd, celsius, seed):
-    """Run the block simulations and return the model's parameters by name."""
-    values = {"trim_celsius": blocks.TRIM_CELSIUS, "corner_celsius": celsius}
-
+def comparator_parameters(folder, header, netlist, vdd, vddd, celsius, seed):
+    """The comparators' offset tables and noise as model parameters, with the tables and latch moves."""
+    values = {}
     tables, moves = blocks.comparator_tables(folder, header, netlist, vdd, vddd, celsius, seed)
     noise_trim = blocks.comparator_noise(folder, header, netlist, blocks.TRIM_CELSIUS, "trim")
     noise_corner = (noise_trim if celsius == blocks.TRIM_CELSIUS
@@ -66,6 +65,16 @@ def parameters(folder, header, netlist, vdd, vddd, celsius, seed):
             for code in range(64):
                 values[f"{name}.offset_trim.{level}.{code}"] = tables[(name, 0, level)][code]
                 values[f"{name}.offset_corner.{level}.{code}"] = tables[(name, 1, level)][code]
+    return values, tables, moves
+
+
+def parameters(folder, header, netlist, vdd, vddd, celsius, seed):
+    """Run the block simulations and return the model's parameters by name."""
+    values = {"trim_celsius": blocks.TRIM_CELSIUS, "corner_celsius": celsius}
+
+    comparators, tables, moves = comparator_parameters(folder, header, netlist, vdd, vddd,
+                                                       celsius, seed)
+    values.update(comparators)
 
     offsets = blocks.buffer_offsets(folder, header, netlist, vdd, celsius)
     for name, (low, middle, high) in offsets.items():

@@ -13,7 +13,7 @@ from trim.search import trim_search
 
 from . import blocks
 from .device import ModelDevice, ModelError, ModelProcess, build
-from .sndr import TRIM_LEVEL, VREF1, VREF2, write_parameters
+from .sndr import TRIM_LEVEL, VREF1, VREF2, comparator_parameters, write_parameters
 
 
 def ideal_values(celsius):
@@ -34,17 +34,8 @@ def ideal_values(celsius):
 def run(folder, header, netlist, vdd, vddd, celsius, seed):
     spiceinit(folder)
     values = ideal_values(celsius)
-    tables, _ = blocks.comparator_tables(folder, header, netlist, vdd, vddd, celsius, seed)
-    noise_trim = blocks.comparator_noise(folder, header, netlist, blocks.TRIM_CELSIUS, "trim")
-    noise_corner = (noise_trim if celsius == blocks.TRIM_CELSIUS
-                    else blocks.comparator_noise(folder, header, netlist, celsius, "corner"))
-    for name in blocks.COMPARATORS:
-        values[f"{name}.noise_trim"] = noise_trim
-        values[f"{name}.noise_corner"] = noise_corner
-        for level in range(len(blocks.LEVELS)):
-            for code in range(64):
-                values[f"{name}.offset_trim.{level}.{code}"] = tables[(name, 0, level)][code]
-                values[f"{name}.offset_corner.{level}.{code}"] = tables[(name, 1, level)][code]
+    comparators, tables, _ = comparator_parameters(folder, header, netlist, vdd, vddd, celsius, seed)
+    values.update(comparators)
 
     parameter_file = folder / "model_parameters.txt"
     write_parameters(parameter_file, values)
