@@ -7,9 +7,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,cells/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists cosim test sim power-table crossings clean plots
+.PHONY: all netlists cosim model test sim power-table crossings clean plots
 
-all: netlists cosim layout extract
+all: netlists cosim model layout extract
 
 netlists: $(NETLISTS)
 
@@ -48,6 +48,16 @@ build/cosim/cosim_probe.so: tests/cases/cosim_probe.sv
 	cp $< build/cosim/cosim_probe.v
 	cd build/cosim && ngspice vlnggen cosim_probe.v > vlnggen.log 2>&1
 	test -f $@
+
+# the behavioural model with its harness, built once for every bench that runs it
+MODEL_SOURCES := rtl/ctrl_pkg.sv rtl/ctrl.sv $(foreach m,model_pkg sampler comparator_model buffer_copy dac_network rutsar_model,model/$(m).sv)
+
+model: build/model/rutsar_model
+
+build/model/rutsar_model: $(MODEL_SOURCES) model/harness.cpp model/device.py
+	rm -rf build/model
+	python3 -c 'from model.device import build; build("build/model")'
+	test -x $@
 
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= adc_sine

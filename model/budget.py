@@ -2,7 +2,7 @@
 
     python3 -m model.budget RUN_FOLDER
 
-The folder's own parameter file and model build are used, so nothing is simulated again.
+The folder's own parameter file and the model of make all are used, so nothing is simulated again.
 """
 import re
 import sys
@@ -10,7 +10,7 @@ from pathlib import Path
 
 from trim.search import trim_search
 
-from .device import ModelDevice, ModelError, ModelProcess
+from .device import ModelDevice, ModelError, ModelProcess, built
 from .sndr import TRIM_LEVEL, sine_inputs, sndr_db, write_parameters
 
 GROUPS = (
@@ -46,7 +46,7 @@ def sndr_without(folder, values, names, seed):
                for name, value in values.items()}
     path = folder / "budget_parameters.txt"
     write_parameters(path, changed)
-    process = ModelProcess(folder / "model_build" / "rutsar_model", path, seed, folder / "budget.log")
+    process = ModelProcess(built(), path, seed, folder / "budget.log")
     try:
         process.send(f"temperature {changed['trim_celsius']}")
         trim_search(ModelDevice(process), level=TRIM_LEVEL)

@@ -19,15 +19,28 @@ class ModelError(RuntimeError):
 def build(folder):
     """Verilate the model with its harness into folder and return the binary."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     # buffer_out is one array, so buf_end's input reading buf_mid's output looks circular
     command = ["verilator", "--cc", "--exe", "--build", "-j", "1", "-Wno-fatal", "-Wno-UNOPTFLAT",
                "--top-module", "rutsar_model", "-Mdir", str(folder), "-o", "rutsar_model",
                *map(str, SOURCES), str(HARNESS)]
     run = subprocess.run(command, capture_output=True, text=True)
-    (folder.parent / "verilator.log").write_text(run.stdout + run.stderr)
+    (folder / "verilator.log").write_text(run.stdout + run.stderr)
     binary = folder / "rutsar_model"
     if run.returncode != 0 or not binary.exists():
         raise ModelError(f"verilator failed with exit code {run.returncode}")
+    return binary
+
+
+def built():
+    """The model that 'make model' built, refused when a source is newer."""
+    binary = ROOT / "build" / "model" / "rutsar_model"
+    if not binary.exists():
+        raise ModelError(f"{binary} is missing; run make all")
+    stamp = binary.stat().st_mtime
+    stale = [source.name for source in SOURCES + [HARNESS] if source.stat().st_mtime > stamp]
+    if stale:
+        raise ModelError(f"{binary} is older than {', '.join(stale)}; run make all")
     return binary
 
 

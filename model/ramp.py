@@ -1,7 +1,7 @@
 """Transfer curve of the model from an adc_sndr run folder.
 
-The folder's own model build, parameter file and trim words are reused, and a slow ramp
-over the whole input range is converted at the run's corner temperature. The noise is drawn
+The folder's own parameter file and trim words are reused with the model of make all, and
+a slow ramp over the whole input range is converted at the run's corner temperature. The noise is drawn
 from the given seed.
 """
 import argparse
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .device import ModelError, ModelProcess
+from .device import ModelError, ModelProcess, built
 from .sndr import VREF1, VREF2
 
 POINTS_PER_CODE = 8
@@ -48,9 +48,7 @@ def main():
         words = trim_words(folder / "command.log")
         parameters = folder / "model_parameters.txt"
         celsius = parameter(parameters, "corner_celsius")
-        binary = folder / "model_build" / "rutsar_model"
-        if not binary.exists():
-            raise ValueError(f"{binary} is missing")
+        binary = built()
         steps = 256 * POINTS_PER_CODE
         inputs = VREF2 + (np.arange(steps) + 0.5) * (VREF1 - VREF2) / steps
         process = ModelProcess(binary, parameters, args.seed, Path(args.out).with_suffix(".log"))

@@ -11,7 +11,7 @@ from trim.ngspice import SimulationError, spiceinit
 from trim.search import ZERO_TRIM, trim_search
 
 from . import blocks
-from .device import ModelDevice, ModelError, ModelProcess, build
+from .device import ModelDevice, ModelError, ModelProcess, built
 
 TRIM_LEVEL = 0.6
 SAMPLES = 1024
@@ -118,7 +118,7 @@ def prepare(folder, header, netlist, vdd, vddd, celsius, seed):
     values, tables, moves, share = parameters(folder, header, netlist, vdd, vddd, celsius, seed)
     parameter_file = folder / "model_parameters.txt"
     write_parameters(parameter_file, values)
-    binary = build(folder / "model_build")
+    binary = built()
 
     # the copies come from one transistor conversion along the model's own switch states
     tracer = ModelProcess(binary, parameter_file, seed, folder / "trace.log")

@@ -12,7 +12,7 @@ from trim.ngspice import SimulationError, spiceinit
 from trim.search import trim_search
 
 from . import blocks
-from .device import ModelDevice, ModelError, ModelProcess, build
+from .device import ModelDevice, ModelError, ModelProcess, built
 from .sndr import TRIM_LEVEL, VREF1, VREF2, comparator_parameters, write_parameters
 
 
@@ -39,7 +39,7 @@ def run(folder, header, netlist, vdd, vddd, celsius, seed):
 
     parameter_file = folder / "model_parameters.txt"
     write_parameters(parameter_file, values)
-    binary = build(folder / "model_build")
+    binary = built()
     process = ModelProcess(binary, parameter_file, seed, folder / "model.log")
     try:
         process.send(f"temperature {blocks.TRIM_CELSIUS}")

@@ -1,11 +1,10 @@
 import math
-import shutil
 
 import numpy as np
 import pytest
 
 from model import blocks
-from model.device import ModelDevice, ModelError, ModelProcess, build
+from model.device import ModelDevice, ModelError, ModelProcess, built
 from model.sndr import SAMPLES, CYCLES, BenchError, sine_inputs, sndr_db, write_parameters
 from trim.search import trim_search
 
@@ -91,10 +90,8 @@ def ideal_parameters(offsets=(0.0, 0.0, 0.0)):
 
 
 @pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not installed")
-    return build(tmp_path_factory.mktemp("model") / "build")
+def binary():
+    return built()
 
 
 def start(binary, tmp_path, values):
