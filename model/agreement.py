@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from trim.device import DeviceError
-from trim.ngspice import SimulationError
+from trim.ngspice import Bench, SimulationError
 
 from .blocks import BlockError
 from .device import ModelError
@@ -88,13 +88,10 @@ def transistor_codes(log):
 def main():
     env = os.environ
     try:
-        folder = Path(env["SIGNOFF_DIR"])
-        header = env["SIGNOFF_HEADER"]
-        netlist = env["SIGNOFF_NETLIST"]
-        vdd = float(env["SIGNOFF_VDD"])
-        vddd = float(env["SIGNOFF_VDDD"])
-        celsius = float(env["SIGNOFF_TEMP"])
-        seed = int(env.get("SIGNOFF_SEED") or 0)
+        bench = Bench(env)
+        folder, header, netlist, vdd, vddd, seed = (
+            bench.folder, bench.header, bench.netlist, bench.vdd, bench.vddd, bench.seed)
+        celsius = bench.celsius
         group_value = float(env["SIGNOFF_DC_GROUP"])
         rate = float(env.get("SIGNOFF_FCLK_MHZ") or 20)
         if group_value != int(group_value):

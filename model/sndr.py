@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from trim.device import DeviceError
-from trim.ngspice import SimulationError, spiceinit
+from trim.ngspice import Bench, SimulationError, spiceinit
 from trim.search import ZERO_TRIM, trim_search
 
 from . import blocks
@@ -185,13 +185,10 @@ def report(values, tables, moves, share, copies, join, result, codes):
 def main():
     env = os.environ
     try:
-        folder = Path(env["SIGNOFF_DIR"])
-        header = env["SIGNOFF_HEADER"]
-        netlist = env["SIGNOFF_NETLIST"]
-        vdd = float(env["SIGNOFF_VDD"])
-        vddd = float(env["SIGNOFF_VDDD"])
-        celsius = float(env["SIGNOFF_TEMP"])
-        seed = int(env.get("SIGNOFF_SEED") or 0)
+        bench = Bench(env)
+        folder, header, netlist, vdd, vddd, seed = (
+            bench.folder, bench.header, bench.netlist, bench.vdd, bench.vddd, bench.seed)
+        celsius = bench.celsius
     except (KeyError, ValueError) as error:
         print(f"adc_sndr: bad environment: {error}", file=sys.stderr)
         return 2

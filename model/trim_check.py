@@ -5,10 +5,9 @@ are ideal, since trim mode holds the DAC apart from the comparator inputs.
 """
 import os
 import sys
-from pathlib import Path
 
 from trim.device import DeviceError
-from trim.ngspice import SimulationError, spiceinit
+from trim.ngspice import Bench, SimulationError, spiceinit
 from trim.search import trim_search
 
 from . import blocks
@@ -63,13 +62,10 @@ def run(folder, header, netlist, vdd, vddd, celsius, seed):
 def main():
     env = os.environ
     try:
-        folder = Path(env["SIGNOFF_DIR"])
-        header = env["SIGNOFF_HEADER"]
-        netlist = env["SIGNOFF_NETLIST"]
-        vdd = float(env["SIGNOFF_VDD"])
-        vddd = float(env["SIGNOFF_VDDD"])
-        celsius = float(env["SIGNOFF_TEMP"])
-        seed = int(env.get("SIGNOFF_SEED") or 0)
+        bench = Bench(env)
+        folder, header, netlist, vdd, vddd, seed = (
+            bench.folder, bench.header, bench.netlist, bench.vdd, bench.vddd, bench.seed)
+        celsius = bench.celsius
     except (KeyError, ValueError) as error:
         print(f"model_trim: bad environment: {error}", file=sys.stderr)
         return 2

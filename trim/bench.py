@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from .device import DeviceError
-from .ngspice import NgspiceDevice, SimulationError, environment, header_without_temperature, spiceinit
+from .ngspice import (Bench, NgspiceDevice, SimulationError, environment,
+                      header_without_temperature, spiceinit)
 from .offset import OffsetRangeError, bisect_around
 from .search import BITS, MAJORITY, SETTLE, ZERO_TRIM, trim_search
 
@@ -173,12 +174,9 @@ def report(sigma, untrimmed, result, residuals):
 def main():
     env = os.environ
     try:
-        folder = Path(env["SIGNOFF_DIR"])
-        header = env["SIGNOFF_HEADER"]
-        netlist = env["SIGNOFF_NETLIST"]
-        vdd = float(env["SIGNOFF_VDD"])
-        vddd = float(env["SIGNOFF_VDDD"])
-        seed = int(env.get("SIGNOFF_SEED") or 0)
+        bench = Bench(env)
+        folder, header, netlist, vdd, vddd, seed = (
+            bench.folder, bench.header, bench.netlist, bench.vdd, bench.vddd, bench.seed)
     except (KeyError, ValueError) as error:
         print(f"comparator_trim: bad environment: {error}", file=sys.stderr)
         return 2

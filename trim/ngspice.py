@@ -45,6 +45,24 @@ def environment():
     return env
 
 
+class Bench:
+    """What signoff passes a command bench or a post script in its environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        self.env = env
+        self.folder = Path(env["SIGNOFF_DIR"])
+        self.header = env["SIGNOFF_HEADER"]
+        self.netlist = env["SIGNOFF_NETLIST"]
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.vddd = float(env["SIGNOFF_VDDD"])
+        self.seed = int(env.get("SIGNOFF_SEED") or 0)
+
+    @property
+    def celsius(self):
+        return float(self.env["SIGNOFF_TEMP"])
+
+
 def header_without_temperature(path):
     """The header's lines with its .temp dropped, since the session sets its own."""
     lines = Path(path).read_text().splitlines()
