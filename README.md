@@ -261,3 +261,10 @@ clone, and the sign-off's spec check alone took 70. That is over the 60 minutes 
 circuit was given and the 45 minutes asked of CI now (the specification aims at 30), so the CI
 time is listed in signoff/pending. dac_settle's four runs start once the other benches have
 taken the cores and set the end of the run.
+
+Two cuts were tried after that run. The model is built once by `make all` in place of once a
+run, which saves about 13 s in each of about 116 runs (adc_sndr, model_trim and the post script of
+adc_dc). dac_settle at tt with reltol 1e-3 in place of 1e-4 ran in 13.4 minutes in place of 20.8
+on one core, but moved join_mv from 4.15 to 5.08 mV and error_mv from 2.88 to 2.99 mV (signoff
+sim, build/runs/ds_base and ds_r3, 2026-12-25), which is too much against rows of 0.5 mV, so the
+deck keeps reltol 1e-4.

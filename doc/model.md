@@ -175,9 +175,12 @@ folders named.
 | ss_cold | 20 | 41.73 to 43.71 | 9 | build/runs/sndr_ss20 |
 
 The specification's row of 43 dB in every sample is therefore missed, and so is the stretch row
-of 46 dB. A run took 48 to 63 CPU s at tt and 69 to 101 CPU s at the other corners. About 11 s of it is
+of 46 dB. A run took 48 to 63 CPU s at tt and 69 to 101 CPU s at the other corners. About 11 s of it was
 the Verilator build, 12 to 15 s the conversion of dac_core, and 30 to 35 s at a corner other
-than tt the comparator balance and bisection at two temperatures.
+than tt the comparator balance and bisection at two temperatures. The model is now built once
+by `make all` (build/model/rutsar_model), and the benches refuse a binary that is missing or
+older than a source of the model. Samples 1 and 2 at tt then took 48 and 45 s of wall time on
+one otherwise idle core (signoff sim, build/runs/sn, 2026-12-25).
 
 `python3 -m model.budget FOLDER` takes one group of parameters at a time out of a run's model
 and converts the same sine again. Its first line reproduces the bench's figure.
@@ -233,7 +236,7 @@ simulations, trims the model with trim/search.py at 27 C and prints the worst re
 corner at 0.2, 0.6 and 1.0 V (row model_trim_offset). At tt it gave 0.17 mV (signoff sim,
 build/runs/model_trim_tt, 2026-12-25) in 33 CPU s.
 
-model/ramp.py converts a slow ramp, eight inputs a code, on the model build, parameters and
+model/ramp.py converts a slow ramp, eight inputs a code, on the model of `make all` with the parameters and
 trim words of one adc_sndr run folder, for the datasheet's transfer curve (`make plots`).
 
 ## What the model leaves out
