@@ -12,12 +12,25 @@ extracted from its layout, and group 5 differs from the other groups only in its
 
 ## Cause
 
-Not found. ngspice recorded no node. The run was not repeated with other options, and no
-other run of this case was made.
+The case stops again at the same time point when run alone (signoff sim, build/runs/dc_ff5,
+2026-12-25); the 40 MHz deck at ff_cold, dc_group 5, stops at the same 693.276 ns. A copy of the
+deck that saves every node up to 700 ns (/tmp/ff5, not kept) shows where it happens. In every
+comparator the trim sinks' common gate vtn rises late at ff_cold, from 0.1 V at 590 ns to 1.3 V at
+700 ns, after its replica loop (XMKL, XMKS, XMKB) has come up. While vtn rises, each sink's drain
+(ts0 to ts6) floats: the sink is only starting to conduct and both steering switches of its
+slice are off or nearly so. The quasi-static charge model then takes the drain's share of the
+forming channel's charge from that small node, and the drains swing up to 11.9 V (ts6) and kb to
+4.1 V for about 20 ns before the sinks pull them back to 0.4 V. The stop comes during this swing.
+
+The swing is not a tolerance effect. It is the same, 11.9 V, at reltol 1e-4, with rshunt 1e12
+and with abstol 1e-14, and those three copies ran past 700 ns. In silicon a floating drain
+cannot follow the channel far above the source, so the swing belongs to the model, but it is the
+circuit that leaves the drains floating while vtn comes up.
 
 ## Fix
 
-None yet. dc_codes stays in signoff/pending with this case named. The next runs to make are
-the same case with the nodes of the extracted dac_core saved near 693 ns, and with a smaller
-largest step than the deck's 5 ns, which ended the timestep stops of the trim device
-(doc/failures/comparator-trim-timestep.md).
+Open. The sinks' drains need a path while vtn starts up, for example a steering switch that
+conducts in both directions at power-up or vtn held low until the bias is up and then released
+with the drains defined. Either changes the comparator and needs its benches again (trim, noise,
+kickback), which was not done in this session. dc_codes stays in signoff/pending with this case
+named.
