@@ -75,8 +75,8 @@ set slots {
 # node tracks, nearest the units first, with a vssa shield between each two
 set node_tracks {
     {top1 bot1} {top2 bot2} {th1 th2} {c3a c3b} {bot1 top1} {c3b c3a} {bot2 top2}
-    {vref1 vref2} {vref2 vref1} {vin_hold vin_hold}
-    {bo_t1 bo_t1} {bo_t2 bo_t2} {bo_m bo_m} {bo_e bo_e} {end_in -}
+    {vref1 vref2} {vref2 vref1}
+    {bo_t1 bo_t1} {bo_t2 bo_t2} {bo_m bo_m} {bo_e bo_e} {end_in -} {vin_hold vin_hold}
 }
 
 # units: name, column, row, top plate
@@ -160,8 +160,9 @@ foreach side {1 -1} column [list 0 1] {
         incr index
     }
 }
+# the last shield lies between vin_hold's track and the switch row, for the trim switches' shields
 set shields {}
-for {set index 1} {$index < 2 * [llength $node_tracks] - 1} {incr index 2} {
+for {set index 1} {$index < 2 * [llength $node_tracks]} {incr index 2} {
     lappend shields [expr {$node_track0 + $index * $track_pitch}]
 }
 
@@ -245,6 +246,17 @@ foreach pair $slots {
                 put m2 [expr {$x + $dx - 0.1}] $y [expr {$x + $dx + 0.1}] $middle $side
                 via via2 [expr {$x + $dx}] $y $side
                 reach $side $net [expr {$x + $dx}]
+            }
+
+            # a trim switch joins vin_hold to a dac node, so a vssa stub runs between its two
+            # stubs down to the shield beside vin_hold's track: the hold node floats while the
+            # dac nodes swing, and each fF between them moves it
+            if {[string match trim_* $name] && $suffix eq ""} {
+                set shield_y [expr {[track $side vin_hold] + $track_pitch}]
+                put m2 [expr {$x - 0.105}] [expr {$shield_y - 0.15}] [expr {$x + 0.105}] \
+                    [expr {$gate_edge - 0.37 - $width - 0.4}] $side
+                put via2 {*}[square $x $shield_y 0.1 $side]
+                put m3 {*}[square $x $shield_y 0.15 $side]
             }
 
             # gate up to its control track

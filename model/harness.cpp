@@ -175,6 +175,28 @@ int main(int argc, char** argv) {
             }
             if (!started) fail("trace: no sampling edge");
             std::cout << reply.str() << std::endl;
+        } else if (command == "probe") {
+            // switch states and node values after each half, one conversion from a sampling edge
+            double volts;
+            if (!(fields >> volts)) fail("probe needs volts");
+            top->vin = volts;
+            std::ostringstream reply;
+            reply << "nodes";
+            reply.precision(9);
+            bool started = false;
+            for (int halves = 0; halves < 64; ++halves) {
+                bool was_sampling = top->sampling;
+                model.half(halves % 2);
+                if (was_sampling && !top->sampling) {
+                    if (started) break;
+                    started = true;
+                }
+                if (!started) continue;
+                reply << ' ' << std::hex << top->switches << std::dec;
+                for (int node = 0; node < 8; ++node) reply << ':' << top->probe[node];
+            }
+            if (!started) fail("probe: no sampling edge");
+            std::cout << reply.str() << std::endl;
         } else if (command == "convert") {
             int count;
             if (!(fields >> count) || count < 1) fail("convert needs a count");

@@ -15,7 +15,8 @@ module rutsar_model (
     output logic [7:0] code,
     output logic       done,
     output logic       sampling,
-    output logic [39:0] switches
+    output logic [39:0] switches,
+    output real        probe[8]
 );
 
   import ctrl_pkg::*;
@@ -27,6 +28,16 @@ module rutsar_model (
 
   assign sampling = sw[SMP];
   assign switches = sw;
+
+  // node values for model/probe.py, in the order of its table
+  assign probe[0] = vin_hold;
+  assign probe[1] = th1;
+  assign probe[2] = th2;
+  assign probe[3] = top1;
+  assign probe[4] = bot1;
+  assign probe[5] = top2;
+  assign probe[6] = bot2;
+  assign probe[7] = end_in;
 
   ctrl controller (
       .clk, .rst_n, .trim, .dec_th1, .dec_mid, .dec_th2, .code, .done, .sw

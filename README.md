@@ -72,7 +72,7 @@ same.
 | switch_guard (own row, dac_driver) | at least 1 ns | 2.46 / 3.73 / 2.23 / 1.63 ns, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | buffer_idle_phase_margin (own row) | at least 45 deg | 51.2 / 53.0 / 57.3 / 46.8 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | switch_skew (own row, ctrl_flow) | at most 0.5 ns | 0.27 ns, met | slow and fast Liberty | sign-off run |
-| quarter_points (signoff/dac_core.toml, dac_share) | at most 1.18 mV | 0.54 to 0.87 mV, met | four corners | sign-off run, dac_core extracted alone |
+| quarter_points (signoff/dac_core.toml, dac_share) | at most 1.18 mV | 0.58 to 0.83 mV, met | four corners | signoff run of dac_core.toml on the shielded trim switches (2026-12-25), dac_core extracted alone |
 | copy end, source shift and join (dac_settle) | 0.1 / 0.1 / 0.4 mV (budget) | copy end 1.53 / 1.35 / 1.41 / 2.28 mV; join (also the worst source shift) 4.15 / 3.02 / 3.01 / 5.17 mV | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | quarter points after the step-1 share (dac_settle) | | 5.65 / 2.93 / 4.57 / 1.32 mV first conversion, 5.58 / 3.33 / 4.60 / 1.81 mV in steady state | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | smallest break-to-make gap (dac_settle) | at least 1 ns (plan) | 2.31 / 3.45 / 1.98 / 1.56 ns | tt / ss_hot / ss_cold / ff_cold | sign-off run |

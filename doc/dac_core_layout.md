@@ -43,15 +43,26 @@ by Metal4 trunks on the left, where bot1, top1, c3b, c3a and vin_hold each run b
 shields. top1 and c3a need no trunk for their connections, but get one, and partner tracks
 are drawn to the same length, so that the mid pair and cth3's two plates carry the same wire.
 
-Extracted capacitance of the core's own wiring, every coupling included (signoff run below):
+vin_hold floats on the hold capacitor through the whole conversion, so any wire between it and
+a swinging DAC node moves the held input. Its only connections in the core are the three trim
+switches, whose two stubs ran side by side from the switch down to the tracks. vin_hold's track
+is therefore the outermost one, next to the switch rows, which keeps that run short, and a vssa
+stub between the trim switch's two stubs runs down to an extra shield beyond vin_hold's track.
+Together these took the wiring between vin_hold and th1 or th2 from 2.34 fF to 1.01 fF, vtop1
+from 1.68 fF to 0.69 fF and c3a from 1.08 fF to 0.73 fF. Moving the track to the innermost
+place instead raised th1's share to 3.13 fF, because the stubs then ran side by side for the
+whole channel.
+
+Extracted capacitance of the core's own wiring, every coupling included (`make extract`,
+2026-12-25):
 
 | Node | fF | Node | fF |
 |---|---|---|---|
-| top1 | 108.8 | bot1 | 106.2 |
-| top2 | 47.9 | bot2 | 47.9 |
-| th1 | 49.9 | th2 | 49.9 |
-| c3a | 110.9 | c3b | 114.8 |
-| vin_hold | 89.2 | end_in | 74.5 |
+| top1 | 110.9 | bot1 | 107.4 |
+| top2 | 118.5 | bot2 | 116.9 |
+| th1 | 51.5 | th2 | 51.7 |
+| c3a | 111.5 | c3b | 115.6 |
+| vin_hold | 93.1 | end_in | 9.0 |
 
 ## Sizes set on the extracted core
 
@@ -64,15 +75,15 @@ of the buffers and comparators and must be set again when those change.
 
 ## Results
 
-From `signoff run -j 2 signoff/dac_core.toml` on commit d57f3dd, 2026-12-25, folder
-build/signoff/dac_core (SIGNOFF PASS):
+From `signoff run -j 2 signoff/dac_core.toml` on the layout with the trim-switch shields,
+2026-12-25, folder build/signoff/dac_core (SIGNOFF PASS):
 
 | Check | Result |
 |---|---|
 | drc, the kit's KLayout deck | no violation (density and antenna rules not run) |
-| lvs | 128 devices and 83 ports match |
-| pex | 1578 fF of wiring, capacitance only |
-| quarter_points (dac_share, extracted) | 0.547 / 0.903 / 0.688 / 0.498 mV at tt / ss_hot / ss_cold / ff_cold, limit 1.18 mV |
+| lvs | match |
+| pex | 1703 fF of wiring, capacitance only |
+| quarter_points (dac_share, extracted) | 0.648 / 0.833 / 0.618 / 0.585 mV at tt / ss_hot / ss_cold / ff_cold, limit 1.18 mV |
 | fault dac_core_unmatched_wire | caught by quarter_points |
 
 `make layout-drc` runs the same deck on one thread and gave 0 errors on the same layout.
