@@ -231,6 +231,17 @@ row model_agreement is not met. At ff_cold the model is off by 2 to 4 LSB in eve
 dominate the model at ff_cold, are its least certain parameters, but no run has yet tied
 this disagreement to them.
 
+`python3 -m model.probe FOLDER VOLTS` prints the model's lower threshold, mid and upper
+threshold at each comparison of one conversion against their ideal values. On the model of the
+ff_cold run of dc_group 2 (signoff sim, build/runs/dc_ff2, 2026-12-25) it gives +1.05, +2.57 and
++1.93 mV at step 1 for 45.5 LSB. A copy of the same transistor deck that saves the DAC nodes
+gives -4.1, +4.1 and -2.6 mV at step 1, so the two already part at the quarter points after the
+first share, before any copy. The transistors' held input also drops by 2.5 to 2.9 mV at the
+step-1 recycle (doc/failures/hold-node-coupling.md), which the model does not have. dac_share
+on dac_core alone puts the ff_cold quarter points within 0.6 mV, so the step-1 difference comes
+from what the whole circuit adds to the share: the real buffer and comparator inputs in place
+of the deck's fixed capacitors, and the drivers. Which of them it is was not measured.
+
 model/trim_check.py is the model_trim bench. It takes only the comparators from block
 simulations, trims the model with trim/search.py at 27 C and prints the worst residual at the
 corner at 0.2, 0.6 and 1.0 V (row model_trim_offset). At tt it gave 0.17 mV (signoff sim,
