@@ -240,7 +240,14 @@ first share, before any copy. The transistors' held input also drops by 2.5 to 2
 step-1 recycle (doc/failures/hold-node-coupling.md), which the model does not have. dac_share
 on dac_core alone puts the ff_cold quarter points within 0.6 mV, so the step-1 difference comes
 from what the whole circuit adds to the share: the real buffer and comparator inputs in place
-of the deck's fixed capacitors, and the drivers. Which of them it is was not measured.
+of the deck's fixed capacitors, and the drivers. A copy of dac_share with the four buffers
+themselves, idle, in place of the fixed 43.6 fF loads (hand runs, 2026-12-25) puts the step-1
+quarter points at -1.93 and -2.58 mV at tt and -1.40 and -2.30 mV at ff_cold, against -0.26
+and -0.65 mV and +0.59 and -0.42 mV with the fixed loads, and splits the mid pair by 9.0 mV at
+tt. The buffers' inputs are thus about half of the step-1 difference. With that copy in the
+model's share parameters, the post script on the ff_cold run of dc_group 2 gave 3 LSB in place
+of 4 (model 42, transistors 45), and the model's own step-1 quarter points did not move as the
+block figures did, which is not understood, so the model keeps the bench's fixed loads.
 
 model/trim_check.py is the model_trim bench. It takes only the comparators from block
 simulations, trims the model with trim/search.py at 27 C and prints the worst residual at the
