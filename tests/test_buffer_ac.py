@@ -39,8 +39,11 @@ rbias ibias vssa 100k
 .ends
 """
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not MODELS.is_dir(),
-                                   reason="ngspice or the kit's models are not on this machine")
+@pytest.fixture
+def needs_ngspice():
+    """A missing simulator or kit fails the test, since the check could not run."""
+    if shutil.which("ngspice") is None or not MODELS.is_dir():
+        pytest.fail("ngspice or the kit's models are not on this machine")
 
 
 def loop_figures(a0, f2):
@@ -77,7 +80,7 @@ def run_bench(tmp_path, a0=1000, vin_slope=0.0, load_slope=0.0):
     return {name: float(value) for name, value in figures.items()}
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("needs_ngspice")
 @pytest.mark.parametrize("vin_slope, load_slope, worst_vin, worst_two", [
     (-0.5, 0.0, 1.0, 0), (0.5, 0.0, 0.2, 0), (0.0, -0.5, 0.6, 1), (0.0, 0.5, 0.6, 0)])
 def test_worst_case_of_a_known_loop(tmp_path, vin_slope, load_slope, worst_vin, worst_two):
@@ -91,14 +94,14 @@ def test_worst_case_of_a_known_loop(tmp_path, vin_slope, load_slope, worst_vin, 
     assert figures["idle_crossover_mhz"] == pytest.approx(crossover, rel=0.02)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("needs_ngspice")
 def test_input_capacitance(tmp_path):
     figures = run_bench(tmp_path)
     assert figures["input_cap_on_ff"] == pytest.approx(40, rel=0.02)
     assert figures["input_cap_idle_ff"] == pytest.approx(40, rel=0.02)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("needs_ngspice")
 def test_loop_without_crossover_fails_the_row(tmp_path):
     figures = run_bench(tmp_path, a0=0.5)
     assert figures["phase_margin_deg"] < 55
