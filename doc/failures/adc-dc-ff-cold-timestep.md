@@ -27,6 +27,17 @@ and with abstol 1e-14, and those three copies ran past 700 ns. In silicon a floa
 cannot follow the channel far above the source, so the swing belongs to the model, but it is the
 circuit that leaves the drains floating while vtn comes up.
 
+## Attempt: the kit's non-quasi-static form of the sinks
+
+The eight long devices whose drains float (MD0 to MD6 and MKS) were given the kit's rf form
+(rfmode=1), whose charge model is non-quasi-static (swnqs = 5) and otherwise differs only in
+capacitance and gate and bulk resistances. In the copy that stops at 693 ns the drains then
+stayed below 1.32 V and kb below 2.35 V, and the copy ran to 700 ns. The whole deck still
+stopped, at 749 ns on a too-small timestep at node vref1, and comparator_noise and the noise run
+of comparator_trim stopped at 0.24 ps and 0.19 fs, at node ibias, in every run at tt (signoff sim,
+build/runs/cmp_nqs, 2026-12-25): the non-quasi-static model does not start cleanly from a DC
+operating point in this ngspice. Not adopted.
+
 ## Fix
 
 Open. The sinks' drains need a path while vtn starts up, for example a steering switch that
