@@ -13,7 +13,7 @@ C {iopin.sym} -400 -100 0 0 {name=p6 lab=vssa}
 T {switch} 0 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vin}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=smp}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=gate}
 C {lab_pin.sym} 20 -200 0 0 {name=l3 lab=vssa}
 C {lab_pin.sym} 20 -170 0 0 {name=l4 lab=hold}
 T {350 ohm at 1.0 V and ss_hot, so tracking through 1 kohm stays under 2 ns} 40 -250 0 0 0.2 0.2 {}
@@ -24,12 +24,12 @@ C {lab_pin.sym} 20 -20 0 0 {name=l7 lab=vdda}
 C {lab_pin.sym} 20 10 0 0 {name=l8 lab=hold}
 T {half of M1 in width, since with its well on vdda it barely conducts below 1.0 V} 40 -70 0 0 0.2 0.2 {}
 T {dummies} 400 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M3 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M3 l=0.45u w=4.83u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=hold}
-C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=smp_b}
+C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=dummy}
 C {lab_pin.sym} 420 -200 0 0 {name=l11 lab=vssa}
 C {lab_pin.sym} 420 -170 0 0 {name=l12 lab=hold}
-T {half of M1 takes back its channel charge} 440 -250 0 0 0.2 0.2 {}
+T {near half of M1, set in simulation to centre the pedestal over the four corners; about 7 mV per um} 440 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -20 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {half of M2 cancels its overlap} 440 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -50 0 0 {name=l13 lab=hold}
@@ -51,4 +51,36 @@ T {wire estimates} 1000 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C4 model=cap_cmim w=17.3e-6 l=17.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l23 lab=vin}
 C {lab_pin.sym} 800 30 0 0 {name=l24 lab=vssa}
-T {0.45 pF on the input side splits the channel charge evenly. With the 1 kohm source alone two thirds of it land on hold, more than the half-size dummy can take back.} 820 -50 0 0 0.2 0.2 {}
+T {0.45 pF on the input side takes the channel charge that leaves M1 on that side during the slow fall. Without it the spread between corners roughly doubles.} 820 -50 0 0 0.2 0.2 {}
+T {gate drive} 0 280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l25 lab=vdda}
+C {lab_pin.sym} -20 400 0 0 {name=l26 lab=smp_b}
+C {lab_pin.sym} 20 400 0 0 {name=l27 lab=vdda}
+C {lab_pin.sym} 20 430 0 0 {name=l28 lab=gate}
+T {strong, so tracking starts within 0.5 ns of smp} 40 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 510 0 0 {name=l29 lab=gate}
+C {lab_pin.sym} -20 540 0 0 {name=l30 lab=smp_b}
+C {lab_pin.sym} 20 540 0 0 {name=l31 lab=vssa}
+C {lab_pin.sym} 20 570 0 0 {name=l32 lab=fall}
+C {sg13g2_pr/rhigh.sym} 0 680 0 0 {name=R1 w=0.5u l=5u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 650 0 0 {name=l33 lab=fall}
+C {lab_pin.sym} 0 710 0 0 {name=l34 lab=vssa}
+T {About 15 kohm. It slows the gate's fall to 1.1 to 1.7 ns, so most of M1's channel charge leaves through the 1 kohm source and the 0.45 pF input capacitor before M1 opens, and what reaches hold no longer follows the overdrive. Faster edges leave the old slope, slower ones reverse it.} 40 630 0 0 0.2 0.2 {}
+C {capa.sym} 200 540 0 0 {name=C5 m=1 value=2f}
+C {lab_pin.sym} 200 510 0 0 {name=l35 lab=gate}
+C {lab_pin.sym} 200 570 0 0 {name=l36 lab=vssa}
+T {wire estimate} 220 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l37 lab=vdda}
+C {lab_pin.sym} 380 400 0 0 {name=l38 lab=gate}
+C {lab_pin.sym} 420 400 0 0 {name=l39 lab=vdda}
+C {lab_pin.sym} 420 430 0 0 {name=l40 lab=dummy}
+T {The dummy follows gate, not smp_b. Driven from smp_b it would form while M1 still conducts and the source would refill it.} 440 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 540 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 510 0 0 {name=l41 lab=dummy}
+C {lab_pin.sym} 380 540 0 0 {name=l42 lab=gate}
+C {lab_pin.sym} 420 540 0 0 {name=l43 lab=vssa}
+C {lab_pin.sym} 420 570 0 0 {name=l44 lab=vssa}
+T {twice M7, a low threshold, so the dummy forms as M1 opens at 0.2 V} 440 560 0 0 0.2 0.2 {}
