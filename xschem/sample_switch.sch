@@ -24,12 +24,12 @@ C {lab_pin.sym} 20 -20 0 0 {name=l7 lab=vdda}
 C {lab_pin.sym} 20 10 0 0 {name=l8 lab=hold}
 T {half of M1 in width, since with its well on vdda it barely conducts below 1.0 V} 40 -70 0 0 0.2 0.2 {}
 T {dummies} 400 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M3 l=0.45u w=4.83u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M3 l=0.45u w=4.81u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=hold}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=dummy}
 C {lab_pin.sym} 420 -200 0 0 {name=l11 lab=vssa}
 C {lab_pin.sym} 420 -170 0 0 {name=l12 lab=hold}
-T {near half of M1, set in simulation to centre the pedestal over the four corners; about 7 mV per um} 440 -250 0 0 0.2 0.2 {}
+T {near half of M1, set in simulation to centre the pedestal over the four corners; 5 to 8 mV per um} 440 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -20 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {half of M2 cancels its overlap} 440 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -50 0 0 {name=l13 lab=hold}
@@ -64,10 +64,10 @@ C {lab_pin.sym} 20 510 0 0 {name=l29 lab=gate}
 C {lab_pin.sym} -20 540 0 0 {name=l30 lab=smp_b}
 C {lab_pin.sym} 20 540 0 0 {name=l31 lab=vssa}
 C {lab_pin.sym} 20 570 0 0 {name=l32 lab=fall}
-C {sg13g2_pr/rhigh.sym} 0 680 0 0 {name=R1 w=0.5u l=5u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 680 0 0 {name=R1 w=0.5u l=34u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 650 0 0 {name=l33 lab=fall}
 C {lab_pin.sym} 0 710 0 0 {name=l34 lab=vssa}
-T {About 15 kohm. It slows the gate's fall to 1.1 to 1.7 ns, so most of M1's channel charge leaves through the 1 kohm source and the 0.45 pF input capacitor before M1 opens, and what reaches hold no longer follows the overdrive. Faster edges leave the old slope, slower ones reverse it.} 40 630 0 0 0.2 0.2 {}
+T {About 18 kohm. It slows the gate's fall to 1.2 to 1.6 ns, so most of M1's channel charge leaves through the 1 kohm source and the 0.45 pF input capacitor before M1 opens, and what reaches hold no longer follows the overdrive. Faster edges leave the old slope, slower ones reverse it. rppd rather than rhigh, whose wider spread and temperature drift move the pedestal by up to 1.8 mV at the crossings.} 40 630 0 0 0.2 0.2 {}
 C {capa.sym} 200 540 0 0 {name=C5 m=1 value=2f}
 C {lab_pin.sym} 200 510 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 200 570 0 0 {name=l36 lab=vssa}
