@@ -64,10 +64,11 @@ C {lab_pin.sym} 20 510 0 0 {name=l29 lab=gate}
 C {lab_pin.sym} -20 540 0 0 {name=l30 lab=smp_b}
 C {lab_pin.sym} 20 540 0 0 {name=l31 lab=vssa}
 C {lab_pin.sym} 20 570 0 0 {name=l32 lab=fall}
+T {small, R1 sets the fall} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 680 0 0 {name=R1 w=0.5u l=34u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 650 0 0 {name=l33 lab=fall}
 C {lab_pin.sym} 0 710 0 0 {name=l34 lab=vssa}
-T {About 18 kohm. It slows the gate's fall to 1.2 to 1.6 ns, so most of M1's channel charge leaves through the 1 kohm source and the 0.45 pF input capacitor before M1 opens, and what reaches hold no longer follows the overdrive. Faster edges leave the old slope, slower ones reverse it. rppd rather than rhigh, whose wider spread and temperature drift move the pedestal by up to 1.8 mV at the crossings.} 40 630 0 0 0.2 0.2 {}
+T {About 18 kohm. It slows the gate's fall to 1.2 to 1.6 ns, so most of M1's channel charge leaves through the 1 kohm source and the 0.45 pF input capacitor before M1 opens, and what reaches hold no longer follows the overdrive. Faster edges leave the old slope, slower ones reverse it. rppd, because rhigh's wider spread and temperature drift gave up to +1.8 mV at the crossings.} 40 630 0 0 0.2 0.2 {}
 C {capa.sym} 200 540 0 0 {name=C5 m=1 value=2f}
 C {lab_pin.sym} 200 510 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 200 570 0 0 {name=l36 lab=vssa}
@@ -83,4 +84,4 @@ C {lab_pin.sym} 420 510 0 0 {name=l41 lab=dummy}
 C {lab_pin.sym} 380 540 0 0 {name=l42 lab=gate}
 C {lab_pin.sym} 420 540 0 0 {name=l43 lab=vssa}
 C {lab_pin.sym} 420 570 0 0 {name=l44 lab=vssa}
-T {twice M7, a low threshold, so the dummy forms as M1 opens at 0.2 V} 440 560 0 0 0.2 0.2 {}
+T {twice M7 for a low threshold, so the dummy forms as M1 opens at 0.2 V} 440 560 0 0 0.2 0.2 {}

@@ -6,4 +6,4 @@ With only the 1 kohm source and a few femtofarads on the input side, the main nm
 
 ## Fix
 
-A 0.45 pF cap_cmim (17.3 um square) on the switch's input side makes the two sides comparable, so the half-size dummy cancels most of the charge. The switch was widened from 8 um to 10 um (dummy 5 um) to keep the track time constant under 2 ns at ss_hot with the added capacitance. At tt the pedestals are now -1.0, 0.0 and +0.8 mV. A residual slope of about 2.5 mV over the input range remains at every corner, because the split still moves with the overdrive.
+A 0.45 pF cap_cmim (17.3 um square) on the switch's input side makes the two sides comparable, so the half-size dummy cancels most of the charge. The switch was widened from 8 um to 10 um (dummy 5 um) to keep the track time constant under 2 ns at ss_hot with the added capacitance. At tt the pedestals are now -1.0, 0.0 and +0.8 mV. A residual slope of about 2.5 mV over the input range remains at every corner, because the split still moves with the overdrive. A slow fall on the main switch's gate later removed that slope (doc/failures/sample-pedestal-ff-cold.md).
