@@ -92,5 +92,11 @@ At the crossings (signoff sim on crossings/rutsar-crossings.toml, build/runs/ped
 | ss_bcs | +0.60 mV | +0.31 mV | +0.90 mV | 1.60 ns |
 | ff_wcs | +0.40 mV | -0.57 mV | -0.63 mV | 1.78 ns |
 
+The whole circuit still converts. adc_dc at tt, dc_group 1 (build/runs/ped_7, 2026-12-25)
+gave codes 0 and 13 for ideal codes 1 and 14 (1 LSB, row dc_codes met) with the model in
+agreement (0 LSB), and codes 0 and 10 at 40 MHz (4 LSB, the stretch row rate_5msps not met).
+Hand runs of the same two decks with the previous cell (build/scratch/adc_base, 2026-12-25)
+gave the same four codes. No other group or corner of adc_dc, and no adc_sndr, was run.
+
 Mismatch was not run. Because a 0.1 um error in the dummy moves the pedestal by 0.5 to 0.8 mV,
 the dummy must be drawn to the width above.
