@@ -38,10 +38,20 @@ of comparator_trim stopped at 0.24 ps and 0.19 fs, at node ibias, in every run a
 build/runs/cmp_nqs, 2026-12-25): the non-quasi-static model does not start cleanly from a DC
 operating point in this ngspice. Not adopted.
 
+## Attempt: a faster start of kb
+
+MKL was shortened from 24 um to 6 um and MKS widened from 8 to 32 units, which keeps their
+ratio but lets kb, and so vtn, rise four times sooner. The whole deck then ran through at
+ff_cold, dc_group 5, with codes 127 and 128 (1 LSB), but a copy that saves every node still
+showed the drains at 14.2 V and kb at 5.4 V, now at 499 ns, and vtn was still 40 mV above its
+final value at 1.9 us. The swing had only moved, so the deck's success was not a fix. Not
+adopted.
+
 ## Fix
 
-Open. The sinks' drains need a path while vtn starts up, for example a steering switch that
-conducts in both directions at power-up or vtn held low until the bias is up and then released
-with the drains defined. Either changes the comparator and needs its benches again (trim, noise,
+Open. The sinks' drains need a path down while vtn starts up. The steering switches cannot give
+one: their gates are at VDDD, so neither conducts once its source rises above the other side.
+A capacitor on each drain large enough to take the charge (about 100 fF on the 32-unit slices)
+would also load d1 through the closed switches. Either changes the comparator and needs its benches again (trim, noise,
 kickback), which was not done in this session. dc_codes stays in signoff/pending with this case
 named.
