@@ -52,6 +52,5 @@ adopted.
 Open. The sinks' drains need a path down while vtn starts up. The steering switches cannot give
 one: their gates are at VDDD, so neither conducts once its source rises above the other side.
 A capacitor on each drain large enough to take the charge (about 100 fF on the 32-unit slices)
-would also load d1 through the closed switches. Either changes the comparator and needs its benches again (trim, noise,
-kickback), which was not done in this session. dc_codes stays in signoff/pending with this case
-named.
+would also load d1 through the closed switches, and was not tried. dc_codes stays in
+signoff/pending with this case named.
