@@ -221,13 +221,12 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
    * - B10
      - vin_hold sat 0.96 mV below the source after the sampling edge.
      - minor
-     - Into the README's error budget at half an LSB, unchanged in the circuit: at tt the
-       pedestal is -1.0 / 0.0 / +0.8 mV at 0.2 / 0.6 / 1.0 V, a gain error of 0.23% with no
-       offset. A larger nmos dummy only shifts all three (6.4 mV per um), and the corners
-       span -2.27 to +1.01 mV, so no dummy width centres them all
+     - Into the README's error budget at half an LSB. The switch's gate falls through an
+       rppd resistor in a driver of its own, so the channel charge leaves through the source
+       side, and the nmos dummy is driven from that gate at 4.81 um
        (doc/failures/sample-pedestal-ff-cold.md).
-     - ``sample_pedestal`` row (1.5 mV): -1.01 / +1.01 / +0.90 / -2.27 mV worst at tt / ss_hot /
-       ss_cold / ff_cold (signoff sim, build/runs/blocks4, 2026-12-25); not met at ff_cold.
+     - ``sample_pedestal`` row (1.5 mV): +0.37 / +0.73 / +0.49 / +0.73 mV worst at tt / ss_hot /
+       ss_cold / ff_cold (signoff sim, build/runs/ped_5, 2026-12-25); met.
    * - B11
      - dac_settle's final value came from a second pass that did not keep the charge history.
      - serious

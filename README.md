@@ -68,7 +68,7 @@ same.
 | cosim_bit_order (own row) | 0 errors | 0, met | tt | sign-off run |
 | model_trim_offset (own row, model_trim) | at most 1.5 mV | 0.17 / 0.20 / 0.17 / 0.15 mV, met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model |
 | comparator_noise (own row) | at most 0.5 mV rms | 0.23 / 0.28 / 0.20 / 0.19 mV, an estimate from .noise, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| sample_pedestal (own row) | within 1.5 mV | -1.01 / +1.01 / +0.90 / -2.27 mV worst, not met at ff_cold | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| sample_pedestal (own row) | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV worst, met | tt / ss_hot / ss_cold / ff_cold | signoff sim, build/runs/ped_5, 2026-12-25 (schematic) |
 | switch_guard (own row, dac_driver) | at least 1 ns | 2.46 / 3.73 / 2.23 / 1.63 ns, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | buffer_idle_phase_margin (own row) | at least 45 deg | 51.2 / 53.0 / 57.3 / 46.8 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | switch_skew (own row, ctrl_flow) | at most 0.5 ns | 0.27 ns, met | slow and fast Liberty | sign-off run |
@@ -147,11 +147,14 @@ run is named.
 | comparator offset after trim | 0.75 mV (row 1.5) | 0.525 mV worst of 20 samples (tt, -40 to 105 C) |
 | comparator noise, rms | 0.5 mV with kT/C | 0.23 / 0.28 / 0.19 / 0.19 mV, an estimate from .noise |
 | kT/C of the 1 pF hold, rms | | 0.064 mV at 27 C |
-| sampling pedestal on vin_hold, 0.2 to 1.0 V | 0.5 LSB (1.5 mV, row sample_pedestal) | -1.01 to +0.80 / -0.31 to +1.01 / -0.73 to +0.90 / -2.27 to +0.22 mV (sample_switch, signoff sim, build/runs/blocks4, 2026-12-25; the sign-off run gives the same worst values) |
+| sampling pedestal on vin_hold, 0.2 to 1.0 V | 0.5 LSB (1.5 mV, row sample_pedestal) | -0.31 to +0.37 / +0.18 to +0.73 / -0.19 to +0.49 / -0.71 to +0.73 mV (sample_switch, signoff sim, build/runs/ped_5, 2026-12-25) |
 
-The pedestal rises by about 2 mV over the input range at every corner, so it acts mostly as a
-gain error of about 0.25% and a small offset. Its bottom end at ff_cold misses the target
-(doc/failures/sample-pedestal-ff-cold.md). The copy chain's entries (copy end, join, settling)
+The switch's gate now falls through a resistor in its own driver, so most of the channel
+charge leaves through the source side and the pedestal no longer follows the overdrive; it
+stays within 0.73 mV at every corner and 0.90 mV at every crossing
+(doc/failures/sample-pedestal-ff-cold.md). The held input also moves when the DAC nodes swing
+through the wiring between them (doc/failures/hold-node-coupling.md), which this table does not
+yet carry. The copy chain's entries (copy end, join, settling)
 are each several times their targets and set the threshold errors of 1.7 to 2.5 LSB.
 
 ## Using it

@@ -23,15 +23,16 @@ run folder build/crossings/blocks, 2026-12-25, commit dba6635's circuit).
 |---|---|---|---|---|---|---|
 | dac_driver | break-to-make guard (ns) | 1.69 | 1.53 | 3.32 | 3.73 | 1.63 |
 | dac_driver | make, 10% of the gate (ns) | 2.67 | 2.37 | 4.13 | 4.91 | 2.06 |
-| sample_switch | track time constant (ns) | 1.79 | 1.63 | 1.56 | 1.59 | 1.78 |
-| sample_switch | pedestal at 0.2 / 0.6 / 1.0 V (mV) | -1.41 / -0.48 / 0.33 | -1.66 / -0.62 / 0.27 | -0.94 / 0.13 / 0.95 | -0.61 / 0.36 / 1.12 | -1.50 / -0.45 / 0.40 |
+| sample_switch | track time constant (ns), switch of build/runs/ped_6 | 1.79 | 1.63 | 1.57 | 1.60 | 1.78 |
+| sample_switch | pedestal at 0.2 / 0.6 / 1.0 V (mV), switch of build/runs/ped_6 | 0.17 / -0.52 / -0.21 | 0.17 / -0.57 / -0.32 | 0.78 / 0.01 / 0.49 | 0.60 / 0.31 / 0.90 | 0.40 / -0.57 / -0.63 |
 | bias_check | worst branch current error (%) | 0.0005 | 0.002 | 0.0009 | 0.005 | 0.004 |
 | buffer_ac | phase margin (deg) | 76.8 | 71.3 | 65.6 | 66.0 | 75.9 |
 | comparator_speed | decision at 0.5 LSB (ns), errors | 11.1, 0 | 9.6, 0 | 10.8, 0 | 11.9, 0 | 9.4, 0 |
 
 Every block works at every crossing. The guard stays above the 1 ns that the drivers need,
-and the buffer's phase margin above 55 degrees. sample_switch's pedestal at sf_high_cold
-(-1.66 mV) is over the half LSB of the error budget, as at ff_cold (doc/failures/sample-pedestal-ff-cold.md).
+and the buffer's phase margin above 55 degrees. sample_switch's pedestal, with the switch that
+now drives its own gate (signoff sim, build/runs/ped_6, 2026-12-25), stays within 0.90 mV, under
+the half LSB of the error budget (doc/failures/sample-pedestal-ff-cold.md).
 
 ## Drawn DAC core
 

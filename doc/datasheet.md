@@ -96,7 +96,7 @@ of the specification and of the project's own rows.
 | Recycled node error 20 ns after its recycle edge | at most 0.5 mV | 2.88 / 10.14 / 3.82 / 2.69 mV | tt / ss_hot / ss_cold / ff_cold | extracted | S1 |
 | Threshold error at compare time | at most 0.5 LSB | 1.74 / 1.72 / 1.69 / 2.53 LSB | tt / ss_hot / ss_cold / ff_cold | extracted | S1 |
 | Quarter points after the step-1 share, dac_core alone | at most 1.18 mV | 0.54 to 0.87 mV | four corners | extracted | signoff run of signoff/dac_core.toml in S1 |
-| Sampling pedestal, 0.2 to 1.0 V | within 1.5 mV | -1.01 / +1.01 / +0.90 / -2.27 mV | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
+| Sampling pedestal, 0.2 to 1.0 V | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV | tt / ss_hot / ss_cold / ff_cold | schematic | signoff sim, build/runs/ped_5, 2026-12-25 |
 | Track time constant with the 1 kohm source | | 1.67 / 1.93 / 1.82 / 1.47 ns | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
 | Break-to-make guard of a switch driver | at least 1 ns | 2.46 / 3.73 / 2.23 / 1.63 ns | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
 | Controller slack with a 5% derate, routed | at least 0 ns | 0.373 ns slow, 0.128 ns fast | sg13g2_stdcell slow and fast | routed | S1 |
