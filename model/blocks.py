@@ -307,6 +307,74 @@ def sampler_pedestal(folder, header, netlist, celsius):
     return [require(values, f"pedestal_{part}", "sample_pedestal") for part in ("low", "mid", "high")]
 
 
+def subckt_pins(netlist, name):
+    """Pins of a subcircuit in a netlist or in the files that it includes."""
+    lines = Path(netlist).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".include":
+            try:
+                return subckt_pins(words[1].strip('"'), name)
+            except BlockError:
+                continue
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            pins = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                pins += more[1:].split()
+            return [pin for pin in pins if "=" not in pin]
+    raise BlockError(f"{netlist} holds no subcircuit {name}")
+
+
+COUPLED_NODES = ("th1", "th2", "top1", "bot1", "top2", "bot2")
+
+
+def hold_coupling(folder, header, netlist, vdd, celsius):
+    """Move of the opened hold node per volt on each DAC node, the core's wiring included.
+
+    Each node is stepped by 0.2 V through 100 ohm in turn with every dac_core switch open,
+    so cth3's plates, which no pin reaches, are left out.
+    """
+    pins = subckt_pins(netlist, "dac_core")
+    fixed = {"vref1": "vref1", "vref2": "vref2", "vin_hold": "vin_hold", "vssa": "0"}
+    idle = ("bo_t1", "bo_t2", "bo_m", "bo_e", "end_in")
+    nets = []
+    for pin in pins:
+        if pin in fixed:
+            nets.append(fixed[pin])
+        elif pin in COUPLED_NODES or pin in idle:
+            nets.append(pin)
+        elif pin.startswith("gb_"):
+            nets.append("on")
+        elif pin.startswith("g_"):
+            nets.append("off")
+        else:
+            raise BlockError(f"dac_core pin {pin} has no place in the coupling deck")
+    lines = [f"vdda vdda 0 {vdd}", "vref1 vref1 0 1.0", "vref2 vref2 0 0.2",
+             "voff off 0 0", f"von on 0 {vdd}",
+             "vin vin_source 0 0.6", "rin vin_source vin 1k",
+             f"vsmp smp 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)",
+             f"vsmp_b smp_b 0 pwl(0 0 20n 0 20.5n {vdd})",
+             "xsample vin vin_hold smp smp_b vdda 0 sample_switch",
+             "ccmp_hold vin_hold 0 30f", "vidle idle 0 0.6"]
+    lines += [f"ridle_{net} idle {net} 1k" for net in idle]
+    control = [".control", "set num_threads=1", "save vin_hold", "tran 0.1n 170n 0 0.5n"]
+    for index, node in enumerate(COUPLED_NODES):
+        start = 40 + 20 * index
+        lines += [f"v{node} {node}_source 0 pwl(0 0.6 {start}n 0.6 {start + 1}n 0.8)",
+                  f"r{node} {node}_source {node} 100"]
+        control += [f"meas tran before_{node} find v(vin_hold) at={start - 1}n",
+                    f"meas tran after_{node} find v(vin_hold) at={start + 19}n",
+                    f"let couple_{node} = (after_{node} - before_{node}) / 0.2",
+                    f"print couple_{node}"]
+    lines.append("xdac " + " ".join(nets) + " dac_core")
+    text = (deck_head("hold coupling", header, netlist, celsius) + "\n".join(lines) + "\n"
+            + "\n".join(control) + "\n.endc\n.end\n")
+    values = run_deck(folder, "hold_coupling", text)
+    return {node: require(values, f"couple_{node}", "hold_coupling") for node in COUPLED_NODES}
+
+
 def ktc_sigma(celsius):
     return math.sqrt(BOLTZMANN * (celsius + 273.15) / HOLD_FARAD)
 

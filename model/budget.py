@@ -21,6 +21,7 @@ GROUPS = (
     ("without the share shifts", ("dac.upper_shift", "dac.lower_shift", "dac.mid_shift",
                                   "dac.mid_split")),
     ("without the pedestal", ("sampler.pedestal",)),
+    ("without the hold coupling", ("sampler.couple",)),
     ("without the buffer offsets", ("buf_th1.offset", "buf_th2.offset", "buf_mid.offset",
                                     "buf_end.offset")),
 )

@@ -23,14 +23,15 @@ module rutsar_model (
 
   logic [39:0] sw;
   logic        dec_th1, dec_mid, dec_th2;
-  real         vin_hold, th1, th2, top1, bot1, top2, bot2, end_in;
+  real         vin_hold, vin_seen, th1, th2, top1, bot1, top2, bot2, end_in;
+  real         dac_nodes[6];
   real         buffer_out[4], buffer_residual[4], buffer_copy_end[4];
 
   assign sampling = sw[SMP];
   assign switches = sw;
 
   // node values for model/probe.py, in the order of its table
-  assign probe[0] = vin_hold;
+  assign probe[0] = vin_seen;
   assign probe[1] = th1;
   assign probe[2] = th2;
   assign probe[3] = top1;
@@ -43,7 +44,11 @@ module rutsar_model (
       .clk, .rst_n, .trim, .dec_th1, .dec_mid, .dec_th2, .code, .done, .sw
   );
 
-  sampler sample_switch (.sample_step, .smp(sw[SMP]), .vin, .hold(vin_hold));
+  assign dac_nodes = '{th1, th2, top1, bot1, top2, bot2};
+
+  sampler sample_switch (
+      .sample_step, .smp(sw[SMP]), .vin, .nodes(dac_nodes), .hold(vin_hold), .seen(vin_seen)
+  );
 
   dac_network dac (
       .settle_step, .sw, .vin_hold, .buffer_out, .buffer_residual, .buffer_copy_end,
@@ -65,15 +70,15 @@ module rutsar_model (
   );
 
   comparator_model #(.NAME("cmp_th1")) cmp_th1 (
-      .decide_step, .fire(sw[CMP_CLK]), .inp(vin_hold), .inn(th1), .trim_word(trim_th1),
+      .decide_step, .fire(sw[CMP_CLK]), .inp(vin_seen), .inn(th1), .trim_word(trim_th1),
       .temperature, .decision(dec_th1)
   );
   comparator_model #(.NAME("cmp_mid")) cmp_mid (
-      .decide_step, .fire(sw[CMP_CLK]), .inp(vin_hold), .inn(top1), .trim_word(trim_mid),
+      .decide_step, .fire(sw[CMP_CLK]), .inp(vin_seen), .inn(top1), .trim_word(trim_mid),
       .temperature, .decision(dec_mid)
   );
   comparator_model #(.NAME("cmp_th2")) cmp_th2 (
-      .decide_step, .fire(sw[CMP_CLK]), .inp(vin_hold), .inn(th2), .trim_word(trim_th2),
+      .decide_step, .fire(sw[CMP_CLK]), .inp(vin_seen), .inn(th2), .trim_word(trim_th2),
       .temperature, .decision(dec_th2)
   );
 

@@ -103,6 +103,8 @@ def parameters(folder, header, netlist, vdd, vddd, celsius, seed):
     values.update({"sampler.pedestal_low": low, "sampler.pedestal_middle": middle,
                    "sampler.pedestal_high": high,
                    "sampler.ktc_sigma": blocks.ktc_sigma(celsius)})
+    for node, couple in blocks.hold_coupling(folder, header, netlist, vdd, celsius).items():
+        values[f"sampler.couple_{node}"] = couple
     return values, tables, moves, share
 
 

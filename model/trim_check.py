@@ -27,6 +27,7 @@ def ideal_values(celsius):
                    "dac.mid_split": 0.0})
     values.update({"sampler.pedestal_low": 0.0, "sampler.pedestal_middle": 0.0,
                    "sampler.pedestal_high": 0.0, "sampler.ktc_sigma": blocks.ktc_sigma(celsius)})
+    values.update({f"sampler.couple_{node}": 0.0 for node in blocks.COUPLED_NODES})
     return values
 
 

@@ -72,7 +72,9 @@ def test_thresholds_refuse_a_falling_or_short_sweep():
 def ideal_parameters(offsets=(0.0, 0.0, 0.0)):
     values = {"trim_celsius": 27.0, "corner_celsius": 27.0, "sampler.pedestal_low": 0.0,
               "sampler.pedestal_middle": 0.0, "sampler.pedestal_high": 0.0,
-              "sampler.ktc_sigma": 0.0, "dac.vref1": 1.0, "dac.vref2": 0.2,
+              "sampler.ktc_sigma": 0.0, "sampler.couple_th1": 0.0, "sampler.couple_th2": 0.0,
+              "sampler.couple_top1": 0.0, "sampler.couple_bot1": 0.0, "sampler.couple_top2": 0.0,
+              "sampler.couple_bot2": 0.0, "dac.vref1": 1.0, "dac.vref2": 0.2,
               "dac.c_threshold": 1.0, "dac.c_bridge": 0.5, "dac.c_plate": 0.0,
               "dac.mid_weight": 0.5, "dac.upper_shift": 0.0, "dac.lower_shift": 0.0,
               "dac.mid_shift": 0.0, "dac.mid_split": 0.0, "buf_end.join": 0.0}

@@ -32,7 +32,11 @@ Voltages are in volts and node names follow dac_core.
     vin_hold = vin + p(vin) + sigma_ktc * n,    sigma_ktc = sqrt(k T / 1 pF)
 
 where p is piecewise linear through the pedestals at 0.2, 0.6 and 1.0 V and n is a fresh
-normal draw.
+normal draw. The comparators then see the held node moved by the wiring to the DAC nodes,
+
+    vin_seen = vin_hold + sum over k of c_k (v_k - v_k at the opening)
+
+for k over vth1, vth2, vtop1, vbot1, vtop2 and vbot2 (doc/failures/hold-node-coupling.md).
 
 **Buffer copy.** A buffer's output is its input plus its offset, piecewise linear through the
 offsets at 0.2, 0.6 and 1.0 V. A copy is taken once, as its output switch closes, and leaves
@@ -85,6 +89,7 @@ with the corner's models, supplies and temperature and the sample's mismatch see
 | k, s_upper, s_lower, w, s_mid, split | benches/dac_share.sp at spans of 0.8 V and 0.2 V about 0.6 V |
 | p at 0.2, 0.6 and 1.0 V | the circuit of benches/sample_switch.sp, first three openings |
 | sigma_ktc | kT/C of 1 pF at the corner's temperature |
+| c_k of each DAC node | the opened sample_switch on dac_core with every switch open and 30 fF of comparator gates, each node stepped by 0.2 V in turn; cth3's plates, which no pin reaches, are left out |
 
 **Comparator balance.** With the clock low the clamp devices carry nothing, so the cascode
 currents into o1 and o2 are what the latch integrates once the clock rises. Each reference is

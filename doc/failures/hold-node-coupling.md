@@ -30,5 +30,7 @@ of 0.58 to 0.83 mV. The same tt case on the new extraction drops by 1.77 mV in p
 
 The rest, 1.8 mV at tt, was not traced. Parts of it may come through the comparators, whose
 input pairs share a tail between vin_hold's follower and the swinging reference's follower, but
-no run has separated them. The model has no term for this move yet, so it is one of the things
-between the model and the transistors in model_agreement.
+no run has separated them. The model now carries the wiring's part: a block simulation of the
+opened switch on dac_core gives the hold node's move per volt on each DAC node, 0.089% for vth1
+and vth2, 0.061% for vtop1 and about 0.037% for the holders at tt (adc_sndr at tt, signoff sim,
+build/runs/sn_hc, 2026-12-25), which for the tt case above comes to about -1.0 of the -1.77 mV.
