@@ -163,7 +163,10 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
        ran out of headroom near 0.2 V and was dropped. A separate buf_end cell with two thirds
        of the pair's overlap (30 fF against 43.6 fF) met phase margin and offset but settled
        worse and did not lower the join in dac_settle, and was not adopted
-       (doc/failures/buffer-end-narrow-pair.md).
+       (doc/failures/buffer-end-narrow-pair.md). A cascode on the pair of every buffer cut the
+       join to 1.42 / 1.56 / 0.58 mV at tt / ss_hot / ff_cold but worsened settling and the
+       thresholds, and was reverted; about 1 mV of the join comes with the select switches and
+       buf_end's wake-up, not with the pair (doc/failures/buffer-end-join.md).
      - ``dac_settle`` ``join_mv`` (0.4 mV): 4.15 / 3.02 / 3.01 / 5.17 mV at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of cc59fb2, extracted dac_core, 2026-12-25); not met. In the model, taking the join out gains 3 to 6 dB of SNDR (doc/model.md)
    * - B4
      - Threshold errors built up unseen: at step 3 the mid sat 3.6 LSB low and a code came

@@ -102,8 +102,9 @@ cspeed_tt_b, 2026-12-25; doc/failures/comparator-trim-temperature.md).
 With the extracted dac_core the whole circuit keeps every code of adc_sine within 0.54 LSB at tt.
 The threshold nodes are still 1.7 to 2.5 LSB off at compare time over dac_settle's code paths.
 The largest part is buf_end's join, which moves a holder 3.0 to 5.2 mV at step 2, and the model
-puts most of the lost SNDR on it (doc/model.md). A narrower pair for buf_end was tried and not
-adopted (doc/failures/buffer-end-narrow-pair.md).
+puts most of the lost SNDR on it (doc/model.md). A narrower pair for buf_end and a cascode on
+every buffer's pair were tried and not adopted (doc/failures/buffer-end-narrow-pair.md,
+doc/failures/buffer-end-join.md).
 
 ## Power
 
