@@ -47,6 +47,13 @@ showed the drains at 14.2 V and kb at 5.4 V, now at 499 ns, and vtn was still 40
 final value at 1.9 us. The swing had only moved, so the deck's success was not a fix. Not
 adopted.
 
+## Since the pedestal fix
+
+With the sampling switch that drives its own gate (doc/failures/sample-pedestal-ff-cold.md) the
+same case ran through, with codes 127 and 127 for 126 and 129, 2 LSB (signoff sim,
+build/runs/dc_ff5_now, 2026-12-25). The comparator is unchanged, so its sinks' drains still
+float while vtn starts up; only the time points that meet the swing have moved.
+
 ## Fix
 
 Open. The sinks' drains need a path down while vtn starts up. The steering switches cannot give
