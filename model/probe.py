@@ -40,8 +40,8 @@ def probe(folder, volts, seed=0):
 def ideal(rows):
     """Ideal lower threshold, mid and upper threshold of each step, from the held input.
 
-    th1 and th2 trade places when the swap flag is set, so the lower of the two is the lower
-    threshold.
+    The input is the one seen at step 1, since the wiring moves it at later steps. th1 and th2
+    trade places when the swap flag is set, so the lower of the two is the lower threshold.
     """
     low, high = VREF2, VREF1
     found = []
@@ -49,7 +49,7 @@ def ideal(rows):
         span = high - low
         points = (low + span / 4, low + span / 2, low + 3 * span / 4)
         found.append(points)
-        above = sum(row["vin_hold"] > point for point in points)
+        above = sum(rows[0]["vin_hold"] > point for point in points)
         low, high = low + above * span / 4, low + (above + 1) * span / 4
     return found
 
