@@ -254,6 +254,12 @@ model's share parameters, the post script on the ff_cold run of dc_group 2 gave 
 of 4 (model 42, transistors 45), and the model's own step-1 quarter points did not move as the
 block figures did, which is not understood, so the model keeps the bench's fixed loads.
 
+With the hold coupling in the model and the new sampling switch and trim-switch shields in the
+circuit, adc_dc gave agreement_lsb 1 at tt, dc_group 7 (model 192 and 237, transistors 192
+and 238; signoff sim, build/runs/dc_tt7_hc),
+where the sign-off run of 8ce7274 gave 2, and still 4 at ff_cold, dc_group 2 (model 16 and 41,
+transistors 17 and 45; build/runs/dc_ff2_hc), both 2026-12-25.
+
 model/trim_check.py is the model_trim bench. It takes only the comparators from block
 simulations, trims the model with trim/search.py at 27 C and prints the worst residual at the
 corner at 0.2, 0.6 and 1.0 V (row model_trim_offset). At tt it gave 0.17 mV (signoff sim,
