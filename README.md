@@ -41,40 +41,37 @@ rutsar.spice carries these pins in this order.
 ## Results
 
 "Sign-off run" is `signoff run signoff/rutsar.toml` from `.ci/run` in a clean clone of commit
-cc59fb2 on 2026-12-25. Its whole-circuit decks hold the dac_core extracted from its layout, and
-the other blocks are schematic netlists. dc_codes and model_agreement did not run there (the
-configuration named no schematic for rutsar, since mended), so their figures come from the
-sign-off run of a clean clone of 8ce7274 on the same day, whose circuit and benches are the
-same.
+a31a33b on 2026-12-25. Its whole-circuit decks hold the dac_core extracted from its layout, and
+the other blocks are schematic netlists.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt (adc_sine) | at most 1 LSB | 0.54 LSB, met | tt | sign-off run, transistors, extracted dac_core |
+| conversion_tt (adc_sine) | at most 1 LSB | 0.78 LSB, met | tt | sign-off run, transistors, extracted dac_core |
 | power (adc_sine) | at most 2.7 mW | 3.09 mW, not met | tt | sign-off run |
-| dc_codes (adc_dc) | at most 1 LSB | at most 1 LSB in 30 runs, 2 LSB at ss_hot dc_group 5, not met; ff_cold dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | 8 groups at 4 corners | sign-off run of 8ce7274 |
-| model_agreement (adc_dc with model.agreement) | at most 1 LSB | worst 2 / 2 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | 8 groups at 4 corners | sign-off run of 8ce7274 |
+| dc_codes (adc_dc) | at most 1 LSB | at most 1 LSB in 30 runs, 2 LSB at ff_cold dc_group 5, not met; ff_cold dc_group 6 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | 8 groups at 4 corners | sign-off run |
+| model_agreement (adc_dc with model.agreement) | at most 1 LSB | worst 1 / 2 / 2 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | 8 groups at 4 corners | sign-off run |
 | rate_5msps (stretch) | at most 1 LSB | 1 to 18 LSB, not met | tt, 8 groups at 40 MHz | sign-off run |
-| sndr (adc_sndr, model) | at least 43 dB in each of 20 samples | worst 38.56 / 42.15 / 42.06 / 34.60 dB, 52 of 80 samples below, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model with parameters from schematic blocks and the extracted dac_core |
-| sndr_stretch | at least 46 dB | 79 of 80 samples below | all four | sign-off run |
+| sndr (adc_sndr, model) | at least 43 dB in each of 20 samples | worst 38.42 / 42.17 / 42.14 / 34.53 dB, 50 of 79 samples below (tt sample 8 gave no value), not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model with parameters from schematic blocks and the extracted dac_core |
+| sndr_stretch | at least 46 dB | not measured, tt sample 8 gave no value; 1 of the other 79 samples reaches 46 dB (46.81 dB at ss_hot) | all four | sign-off run |
 | comparator_offset (comparator_trim) | at most 1.5 mV | 0.525 mV worst of 20 samples, met | tt, residual from -40 to 105 C | sign-off run, schematic |
 | comparator_offset_untrimmed | reported | sigma 1.96 / 1.14 / 1.64 mV (comparators 1 / 2 / 3, 20 samples) | tt | sign-off run |
 | buffer_offset | sigma at most 0.7 mV | 0.659 mV at 0.2, 0.6 and 1.0 V, met | tt, 20 samples | sign-off run, schematic |
 | buffer_phase_margin (buffer_ac) | at least 55 deg | 70.6 / 74.4 / 74.5 / 64.1 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| reference_settling (dac_settle) | at most 0.5 mV at 20 ns | 2.88 / 10.14 / 3.82 / 2.69 mV, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, extracted dac_core, final value from stretched holds of the same run |
+| reference_settling (dac_settle) | at most 0.5 mV at 20 ns | 2.87 / 10.12 / 3.81 / 2.68 mV, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, extracted dac_core, final value from stretched holds of the same run |
 | logic_bench, logic_reset (ctrl_bench) | 0 | 0 failures, 0 unknown bits, met | no corner | sign-off run |
 | logic_slack_slow, logic_slack_fast, logic_routed (ctrl_flow) | at least 0 ns, 0 violations | 0.373 ns, 0.128 ns, 0 violations, met | slow and fast Liberty | sign-off run |
-| threshold_accuracy (own row, dac_settle) | at most 0.5 LSB | 1.74 / 1.72 / 1.69 / 2.53 LSB, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| threshold_accuracy (own row, dac_settle) | at most 0.5 LSB | 1.80 / 1.78 / 1.75 / 2.59 LSB, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | trim_mode_decisions (own row) | at least 1 | 1, met | tt | sign-off run, transistors |
 | cosim_bit_order (own row) | 0 errors | 0, met | tt | sign-off run |
 | model_trim_offset (own row, model_trim) | at most 1.5 mV | 0.17 / 0.20 / 0.17 / 0.15 mV, met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model |
 | comparator_noise (own row) | at most 0.5 mV rms | 0.23 / 0.28 / 0.20 / 0.19 mV, an estimate from .noise, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| sample_pedestal (own row) | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV worst, met | tt / ss_hot / ss_cold / ff_cold | signoff sim, build/runs/ped_5, 2026-12-25 (schematic) |
+| sample_pedestal (own row) | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV worst, met | tt / ss_hot / ss_cold / ff_cold | sign-off run, schematic |
 | switch_guard (own row, dac_driver) | at least 1 ns | 2.46 / 3.73 / 2.23 / 1.63 ns, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | buffer_idle_phase_margin (own row) | at least 45 deg | 51.2 / 53.0 / 57.3 / 46.8 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | switch_skew (own row, ctrl_flow) | at most 0.5 ns | 0.27 ns, met | slow and fast Liberty | sign-off run |
 | quarter_points (signoff/dac_core.toml, dac_share) | at most 1.18 mV | 0.58 to 0.83 mV, met | four corners | signoff run of dac_core.toml on the shielded trim switches (2026-12-25), dac_core extracted alone |
-| copy end, source shift and join (dac_settle) | 0.1 / 0.1 / 0.4 mV (budget) | copy end 1.53 / 1.35 / 1.41 / 2.28 mV; join (also the worst source shift) 4.15 / 3.02 / 3.01 / 5.17 mV | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| quarter points after the step-1 share (dac_settle) | | 5.65 / 2.93 / 4.57 / 1.32 mV first conversion, 5.58 / 3.33 / 4.60 / 1.81 mV in steady state | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| copy end, source shift and join (dac_settle) | 0.1 / 0.1 / 0.4 mV (budget) | copy end 1.50 / 1.38 / 1.39 / 2.24 mV; join (also the worst source shift) 4.28 / 3.12 / 3.11 / 5.29 mV | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| quarter points after the step-1 share (dac_settle) | | 5.47 / 2.76 / 4.41 / 1.43 mV first conversion, 5.40 / 3.15 / 4.44 / 1.98 mV in steady state | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | smallest break-to-make gap (dac_settle) | at least 1 ns (plan) | 2.31 / 3.45 / 1.98 / 1.56 ns | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 
 The five planted faults of the two configurations, each a patch in tests/cases/ applied to a copy
@@ -238,7 +235,7 @@ on the model with parameters from that run's own block simulations and prints ag
 
 ## CPU time
 
-Wall time of each run in the sign-off run of a clean clone of 8ce7274 (`.ci/run`, 2026-12-25) on
+Wall time of each run in the sign-off run of a clean clone of a31a33b (`.ci/run`, 2026-12-25) on
 this machine, eight cores with eight runs at a time, so each run shares the machine with seven
 others. One whole conversion, about 1 us of clocked transient, takes about 6 CPU minutes at
 reltol 1e-3 and 12 at reltol 1e-4. One decision of three comparators in the trim bench takes 0.7
@@ -246,29 +243,32 @@ to 1.0 CPU s.
 
 | Bench | Runs | Minutes a run | Limit (`minutes`) |
 |---|---|---|---|
-| adc_dc, with the model's agreement after each 20 MHz run | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 3.7 to 6.3 (one stopped at 0.5 on a timestep) | 20 |
-| adc_sine | 1 | 16.0 | 30 |
-| adc_sndr | 80 (20 samples at 4 corners) | 0.9 to 1.7 | 4 |
-| trim_mode | 1 | 5.7 | 15 |
-| dac_settle | 4 | 18.5 to 22.0 | 40 |
-| comparator_trim | 20 (tt samples) | 2.8 to 3.7 | 8 |
-| model_trim | 4 | 0.6 to 0.9 | 4 |
-| ctrl_flow | 1 | 1.2 | 10 |
+| adc_dc, with the model's agreement after each 20 MHz run | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 0.3 (a timestep stop) to 8.6 | 20 |
+| adc_sine | 1 | 20.1 | 30 |
+| adc_sndr | 80 (20 samples at 4 corners) | 0.6 to 1.9 | 4 |
+| trim_mode | 1 | 8.6 | 15 |
+| dac_settle | 4 | 25.2 to 30.5 | 40 |
+| comparator_trim | 20 (tt samples) | 2.9 to 3.8 | 8 |
+| model_trim | 4 | 0.4 to 0.9 | 4 |
+| ctrl_flow | 1 | 1.4 | 10 |
 | ctrl_bench | 1 | 0.2 | 3 |
 | comparator_noise | 4 | under 0.1 | 2 |
 | buffer_offset | 60 (20 samples at 3 inputs) | under 0.1 | 2 |
-| buffer_ac, dac_driver, sample_switch | 4 each | 0.2 to 0.4 | 3 |
-| cosim_probe | 1 | 0.4 | 3 |
+| buffer_ac, dac_driver, sample_switch | 4 each | 0.2 to 0.5 | 3 |
+| cosim_probe | 1 | 0.5 | 3 |
 
-The runs add up to about 485 CPU minutes. The whole of `.ci/run` took 73 minutes in that clean
-clone, and the sign-off's spec check alone took 70. That is over the 60 minutes that the first
-circuit was given and the 45 minutes asked of CI now (the specification aims at 30), so the CI
-time is listed in signoff/pending. dac_settle's four runs start once the other benches have
-taken the cores and set the end of the run.
+The runs add up to about 580 CPU minutes. The whole of `.ci/run` took 89 minutes in that clean
+clone, against 73 in the run of 8ce7274: adc_dc, adc_sine and dac_settle each took about a
+quarter longer a run than there. Between the two runs the sampling switch got its own gate
+driver and the trim switches their shields; which of them slowed the decks was not measured.
+That is over the 60 minutes that the first circuit was given and
+the 45 minutes asked of CI now (the specification aims at 30), so the CI time is listed in
+signoff/pending. dac_settle's four runs start once the other benches have taken the cores and
+set the end of the run.
 
-Two cuts were tried after that run. The model is built once by `make all` in place of once a
-run, which saves about 13 s in each of about 116 runs (adc_sndr, model_trim and the post script of
-adc_dc). dac_settle at tt with reltol 1e-3 in place of 1e-4 ran in 13.4 minutes in place of 20.8
-on one core, but moved join_mv from 4.15 to 5.08 mV and error_mv from 2.88 to 2.99 mV (signoff
-sim, build/runs/ds_base and ds_r3, 2026-12-25), which is too much against rows of 0.5 mV, so the
+Two cuts were tried. The model is built once by `make all` in place of once a run, which saves
+about 13 s in each of about 116 runs (adc_sndr, model_trim and the post script of adc_dc).
+dac_settle at tt with reltol 1e-3 in place of 1e-4 ran in 13.4 minutes in place of 20.8 on one
+core, but moved join_mv from 4.15 to 5.08 mV and error_mv from 2.88 to 2.99 mV (signoff sim,
+build/runs/ds_base and ds_r3, 2026-12-25), which is too much against rows of 0.5 mV, so the
 deck keeps reltol 1e-4.
