@@ -71,19 +71,21 @@ Every figure names its corner and where it comes from: transistors with the dac_
 from its layout (extracted), schematic netlists (schematic) or the real-number model (model).
 Run S1 is `signoff run signoff/rutsar.toml` in a clean clone of cc59fb2 on 2026-12-25, run S2
 the same in a clean clone of 8ce7274, which names the schematic that the rows of adc_dc need.
-The circuit and benches of the two commits are the same. Limits in the second column are those
+The circuit and benches of the two commits are the same. Run S3 is the same in a clean clone of
+a31a33b, after the sampling switch got its own gate driver, the trim switches their shields and
+the model its hold coupling; a figure that S3 changed names S3. Limits in the second column are those
 of the specification and of the project's own rows.
 
 | Parameter | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Resolution | | 8 bits | | | |
 | Conversion rate | | 2.5 MS/s, eight clocks of 20 MHz | | | |
-| Code error, eight conversions of a full-scale sine from power-up | at most 1 LSB | 0.54 LSB | tt | extracted | S1 |
-| Code error, sixteen DC inputs | at most 1 LSB | at most 1 LSB in 30 runs, 2 LSB at ss_hot dc_group 5, not met; ff_cold dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | four corners | extracted | S2 |
+| Code error, eight conversions of a full-scale sine from power-up | at most 1 LSB | 0.78 LSB | tt | extracted | S3 |
+| Code error, sixteen DC inputs | at most 1 LSB | at most 1 LSB in 30 runs, 2 LSB at ff_cold dc_group 5, not met; ff_cold dc_group 6 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | four corners | extracted | S3 |
 | Code error at 5 MS/s (40 MHz clock), stretch | at most 1 LSB | 1 to 18 LSB | tt | extracted | S1 |
-| SNDR, 509-cycle sine at -0.5 dBFS, worst of 20 trimmed samples | at least 43 dB | 38.56 / 42.15 / 42.06 / 34.60 dB | tt / ss_hot / ss_cold / ff_cold | model | S1 |
+| SNDR, 509-cycle sine at -0.5 dBFS, worst of 20 trimmed samples | at least 43 dB | 38.42 (19 samples) / 42.17 / 42.14 / 34.53 dB | tt / ss_hot / ss_cold / ff_cold | model | S3 |
 | DNL and INL, trimmed, 2048-point ramp | | 5.4 and 6.0 LSB worst, 57 missing codes | ff_cold, worst adc_sndr sample (sample 10) | model | S1, `make plots` |
-| Model against transistors, sixteen DC inputs | at most 1 LSB | worst 2 / 2 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | four corners | model and extracted | S2 |
+| Model against transistors, sixteen DC inputs | at most 1 LSB | worst 1 / 2 / 2 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | four corners | model and extracted | S3 |
 | Total power at 2.5 MS/s | at most 2.7 mW | 3.09 mW | tt | extracted | S1 |
 | Comparator offset after trim at 27 C, -40 to 105 C, 0.2 to 1.0 V, worst of 20 samples | at most 1.5 mV | 0.525 mV | tt models | schematic | S1 |
 | Comparator offset before trim, sigma of 20 samples | reported | 1.96 / 1.14 / 1.64 mV (cmp_th1 / cmp_mid / cmp_th2) | tt | schematic | S1 |
@@ -93,10 +95,10 @@ of the specification and of the project's own rows.
 | Buffer offset, sigma of 20 samples at 0.2, 0.6 and 1.0 V | at most 0.7 mV | 0.659 mV | tt | schematic | S1 |
 | Buffer phase margin into the DAC and comparator load | at least 55 deg | 70.6 / 74.4 / 74.5 / 64.1 deg | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
 | Idle buffer phase margin | at least 45 deg | 51.2 / 53.0 / 57.3 / 46.8 deg | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
-| Recycled node error 20 ns after its recycle edge | at most 0.5 mV | 2.88 / 10.14 / 3.82 / 2.69 mV | tt / ss_hot / ss_cold / ff_cold | extracted | S1 |
-| Threshold error at compare time | at most 0.5 LSB | 1.74 / 1.72 / 1.69 / 2.53 LSB | tt / ss_hot / ss_cold / ff_cold | extracted | S1 |
-| Quarter points after the step-1 share, dac_core alone | at most 1.18 mV | 0.54 to 0.87 mV | four corners | extracted | signoff run of signoff/dac_core.toml in S1 |
-| Sampling pedestal, 0.2 to 1.0 V | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV | tt / ss_hot / ss_cold / ff_cold | schematic | signoff sim, build/runs/ped_5, 2026-12-25 |
+| Recycled node error 20 ns after its recycle edge | at most 0.5 mV | 2.87 / 10.12 / 3.81 / 2.68 mV | tt / ss_hot / ss_cold / ff_cold | extracted | S3 |
+| Threshold error at compare time | at most 0.5 LSB | 1.80 / 1.78 / 1.75 / 2.59 LSB | tt / ss_hot / ss_cold / ff_cold | extracted | S3 |
+| Quarter points after the step-1 share, dac_core alone | at most 1.18 mV | 0.58 to 0.83 mV | four corners | extracted | signoff run of signoff/dac_core.toml in S3 |
+| Sampling pedestal, 0.2 to 1.0 V | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV | tt / ss_hot / ss_cold / ff_cold | schematic | S3 |
 | Track time constant with the 1 kohm source | | 1.67 / 1.93 / 1.82 / 1.47 ns | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
 | Break-to-make guard of a switch driver | at least 1 ns | 2.46 / 3.73 / 2.23 / 1.63 ns | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
 | Controller slack with a 5% derate, routed | at least 0 ns | 0.373 ns slow, 0.128 ns fast | sg13g2_stdcell slow and fast | routed | S1 |
