@@ -167,14 +167,14 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
        join to 1.42 / 1.56 / 0.58 mV at tt / ss_hot / ff_cold but worsened settling and the
        thresholds, and was reverted; about 1 mV of the join comes with the select switches and
        buf_end's wake-up, not with the pair (doc/failures/buffer-end-join.md).
-     - ``dac_settle`` ``join_mv`` (0.4 mV): 4.15 / 3.02 / 3.01 / 5.17 mV at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of cc59fb2, extracted dac_core, 2026-12-25); not met. In the model, taking the join out gains 3 to 6 dB of SNDR (doc/model.md)
+     - ``dac_settle`` ``join_mv`` (0.4 mV): 4.28 / 3.12 / 3.11 / 5.29 mV at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of a31a33b, extracted dac_core, 2026-12-25); not met. In the model, taking the join out gains 3 to 6 dB of SNDR (doc/model.md)
    * - B4
      - Threshold errors built up unseen: at step 3 the mid sat 3.6 LSB low and a code came
        out 63 for 58.55 LSB.
      - serious
      - dac_settle prints the worst threshold error at compare time over four code paths
        that recycle every code at steps 1 to 3, with a project row of 0.5 LSB.
-     - ``threshold_accuracy`` row: 1.74 / 1.72 / 1.69 / 2.53 LSB at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of cc59fb2, extracted dac_core, 2026-12-25); not met. conversion_tt is met there (0.54 LSB at tt)
+     - ``threshold_accuracy`` row: 1.80 / 1.78 / 1.75 / 2.59 LSB at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of a31a33b, extracted dac_core, 2026-12-25); not met. conversion_tt is met there (0.78 LSB at tt)
    * - B5
      - Copies were 1.2 mV off 20 ns after the edge while buffer_ac read 72 degrees on a copy
        of the cell.
