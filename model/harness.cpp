@@ -156,32 +156,15 @@ int main(int argc, char** argv) {
                 reply << ' ' << static_cast<int>(top->code & 7);
             }
             std::cout << reply.str() << std::endl;
-        } else if (command == "trace") {
-            // switch states of each half from one sampling edge to the next
+        } else if (command == "trace" || command == "probe") {
+            // switch states of each half from one sampling edge to the next; probe adds the
+            // node values after each half
+            bool nodes = command == "probe";
             double volts;
-            if (!(fields >> volts)) fail("trace needs volts");
+            if (!(fields >> volts)) fail(command + " needs volts");
             top->vin = volts;
             std::ostringstream reply;
-            reply << "states";
-            bool started = false;
-            for (int halves = 0; halves < 64; ++halves) {
-                bool was_sampling = top->sampling;
-                model.half(halves % 2);
-                if (was_sampling && !top->sampling) {
-                    if (started) break;
-                    started = true;
-                }
-                if (started) reply << ' ' << std::hex << top->switches << std::dec;
-            }
-            if (!started) fail("trace: no sampling edge");
-            std::cout << reply.str() << std::endl;
-        } else if (command == "probe") {
-            // switch states and node values after each half, one conversion from a sampling edge
-            double volts;
-            if (!(fields >> volts)) fail("probe needs volts");
-            top->vin = volts;
-            std::ostringstream reply;
-            reply << "nodes";
+            reply << (nodes ? "nodes" : "states");
             reply.precision(9);
             bool started = false;
             for (int halves = 0; halves < 64; ++halves) {
@@ -193,9 +176,10 @@ int main(int argc, char** argv) {
                 }
                 if (!started) continue;
                 reply << ' ' << std::hex << top->switches << std::dec;
-                for (int node = 0; node < 8; ++node) reply << ':' << top->probe[node];
+                if (nodes)
+                    for (int node = 0; node < 8; ++node) reply << ':' << top->probe[node];
             }
-            if (!started) fail("probe: no sampling edge");
+            if (!started) fail(command + ": no sampling edge");
             std::cout << reply.str() << std::endl;
         } else if (command == "convert") {
             int count;
