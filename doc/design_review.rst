@@ -243,3 +243,8 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
      - The README's CPU table: CI took 73 minutes in the sign-off run of a clean clone of
        8ce7274 (2026-12-25), with the model's benches and the controller's flow added, over
        the 60 and 45 minutes asked; listed in signoff/pending.
+   * - B13
+     - Buffer offset sigma was 0.733 mV over 100 samples and 0.659 mV over samples 1 to 20.
+     - serious
+     - Mirror 4x and sinks 2x area, pair 1.25 um long, 8 kohm zero.
+     - ``buffer_offset_th1`` to ``_end``, top-level buffers, four corners.

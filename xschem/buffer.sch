@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 20 630 0 0 {name=l15 lab=vssa}
 C {lab_pin.sym} 20 600 0 0 {name=l16 lab=vssa}
-T {one finger of MN3, sets vbn} 60 580 0 0 0.2 0.2 {}
+T {sets vbn, MN3 at an eighth of its W/L} 60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MPF l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l17 lab=vcn}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=ibias}
@@ -86,26 +86,26 @@ C {lab_pin.sym} 920 630 0 0 {name=l47 lab=vssa}
 C {lab_pin.sym} 920 600 0 0 {name=l48 lab=vssa}
 T {half of MNB, opens MNS once vbn is within 0.15 V of its final value} 960 580 0 0 0.2 0.2 {}
 T {input pair, well on tail} 880 810 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=MP1 l=1u w=240u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=MP1 l=1.25u w=240u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 930 0 0 {name=l49 lab=fold1}
 C {lab_pin.sym} 880 900 0 0 {name=l50 lab=inp}
 C {lab_pin.sym} 920 870 0 0 {name=l51 lab=tail}
 C {lab_pin.sym} 920 900 0 0 {name=l52 lab=tail}
-T {240 um2 for 0.66 mV sigma, 1 um long for less gate charge on the source node} 960 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1100 0 0 {name=MP2 l=1u w=240u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {300 um2, 1.25 um long against length mismatch; a longer pair recharges its tail too slowly after a slew} 960 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1100 0 0 {name=MP2 l=1.25u w=240u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1130 0 0 {name=l53 lab=fold2}
 C {lab_pin.sym} 880 1100 0 0 {name=l54 lab=inn}
 C {lab_pin.sym} 920 1070 0 0 {name=l55 lab=tail}
 C {lab_pin.sym} 920 1100 0 0 {name=l56 lab=tail}
 T {matched to MP1, gate wired to out one level up} 960 1080 0 0 0.2 0.2 {}
 T {folding sinks and cascodes} 1780 -90 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MN3 l=10u w=56u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MN3 l=14u w=78u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l57 lab=fold1}
 C {lab_pin.sym} 1780 0 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 1820 30 0 0 {name=l59 lab=vssa}
 C {lab_pin.sym} 1820 0 0 0 {name=l60 lab=vssa}
-T {8x MNB, 40 uA equals the tail for full slew current} 1860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=MN4 l=10u w=56u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8x MNB W/L, 40 uA equals the tail for full slew current; 1092 um2 for match} 1860 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=MN4 l=14u w=78u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l61 lab=fold2}
 C {lab_pin.sym} 1780 200 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 1820 230 0 0 {name=l63 lab=vssa}
@@ -124,13 +124,13 @@ C {lab_pin.sym} 1820 630 0 0 {name=l71 lab=fold2}
 C {lab_pin.sym} 1820 600 0 0 {name=l72 lab=vssa}
 T {matched to MN5} 1860 580 0 0 0.2 0.2 {}
 T {pmos mirror loads} 2680 -90 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=MP7 l=1.5u w=10.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=MP7 l=3u w=21u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 30 0 0 {name=l73 lab=x1}
 C {lab_pin.sym} 2680 0 0 0 {name=l74 lab=nl}
 C {lab_pin.sym} 2720 -30 0 0 {name=l75 lab=vdda}
 C {lab_pin.sym} 2720 0 0 0 {name=l76 lab=vdda}
-T {20 uA mirror, 1.5 um long as a trade of match against its pole} 2760 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 200 0 0 {name=MP8 l=1.5u w=10.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20 uA mirror, 63 um2 for match at the W/L that still saturates in idle at ss_hot} 2760 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 200 0 0 {name=MP8 l=3u w=21u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 230 0 0 {name=l77 lab=x2}
 C {lab_pin.sym} 2680 200 0 0 {name=l78 lab=nl}
 C {lab_pin.sym} 2720 170 0 0 {name=l79 lab=vdda}
@@ -264,15 +264,15 @@ C {sg13g2_pr/cap_cmim.sym} 5400 500 0 0 {name=CCP model=cap_cmim w=19u l=19u m=1
 C {lab_pin.sym} 5400 470 0 0 {name=l161 lab=zp}
 C {lab_pin.sym} 5400 530 0 0 {name=l162 lab=out}
 T {Miller capacitor to the pmos gate, 19 um for 66 deg at ff_cold} 5460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5400 700 0 0 {name=RZP w=1u l=15u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5400 700 0 0 {name=RZP w=1u l=30u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5400 670 0 0 {name=l163 lab=na}
 C {lab_pin.sym} 5400 730 0 0 {name=l164 lab=zp}
-T {4 kohm, zero near the output pole} 5460 680 0 0 0.2 0.2 {}
+T {8 kohm, zero near the output pole, wins back the slower mirror pole} 5460 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5400 900 0 0 {name=CCN model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {lab_pin.sym} 5400 870 0 0 {name=l165 lab=zn}
 C {lab_pin.sym} 5400 930 0 0 {name=l166 lab=out}
 T {matched to CCP on the nmos gate} 5460 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5400 1100 0 0 {name=RZN w=1u l=15u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5400 1100 0 0 {name=RZN w=1u l=30u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5400 1070 0 0 {name=l167 lab=nb}
 C {lab_pin.sym} 5400 1130 0 0 {name=l168 lab=zn}
 T {matched to RZP} 5460 1080 0 0 0.2 0.2 {}

@@ -199,6 +199,7 @@ run only by hand (`signoff sim crossings/rutsar-crossings.toml BENCH --corner tt
 | comparator_speed | three comparators, decisions at 0.5 LSB after a hard decision of the other sign | decision_ns | crossings |
 | comparator_kick | one comparator 0.5 LSB from its threshold on 1 pF sources, the other two driven hard both ways | kick_mv, kick_during_mv, redrive_shift_mv, marginal_errors, driven_correct, supply_ua | by hand |
 | buffer_offset | one buffer, 20 mismatch samples at 0.2, 0.6 and 1.0 V | offset_mv, load_error_mv | buffer_offset; CI |
+| buffer_offset_top | buf_th1, buf_th2, buf_mid and buf_end as rutsar.spice places them, on the bias block, 20 mismatch samples at 0.6 V | offset_th1_mv, offset_th2_mv, offset_mid_mv, offset_end_mv | buffer_offset_th1 to buffer_offset_end; CI |
 | buffer_ac | the closed buffer by Tian's double injection at inn, on and idle, with the DAC and comparator loads | phase_margin_deg, crossover_mhz, phase_135_mhz, idle_phase_margin_deg, idle_crossover_mhz, input_cap_on_ff, input_cap_idle_ff | buffer_phase_margin, buffer_idle_phase_margin; CI, crossings |
 | buffer_step | buffer start-up from a supply ramp, wake-up steps up and down, idle tracking | startup_us, settle_error_mv and its parts, idle_track_mv, input_kick_mv, source_kick_mv, supply_idle_ua, supply_on_ua | by hand |
 | sample_switch | the sampling switch with its hold capacitor from a 1 kohm source, tracking and pedestal at 0.2, 0.6 and 1.0 V | track_tau_ns, track_error_mv, pedestal_mv, pedestal_low_mv, droop_uv_per_us | sample_pedestal; CI, crossings |

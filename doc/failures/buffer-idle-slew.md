@@ -10,4 +10,4 @@ The output has to move both Miller capacitors (about 0.86 pF each) through the f
 
 ## Fix
 
-The tail and each folding sink now carry 40 uA, so the pair can steer all of its current and the slew current stays at 40 uA with 40 uA less supply current. The pair went to 240 um x 1 um and each Miller capacitor to 19 um x 19 um. The 20 ns error in buffer_step (idle_track_mv) is 3.35 mV at tt, 1.00 mV at ss_hot, 1.86 mV at ss_cold and 0.58 mV at ff_cold, and the idle current per buffer is 121 uA at tt. This is still above the 0.5 mV that the comparators need, see buffer-idle-compensation.md.
+The tail and each folding sink now carry 40 uA, so the pair can steer all of its current and the slew current stays at 40 uA with 40 uA less supply current. The pair went to 240 um x 1 um and each Miller capacitor to 19 um x 19 um. The 20 ns error in buffer_step (idle_track_mv) was then 3.35 mV at tt, 1.00 mV at ss_hot, 1.86 mV at ss_cold and 0.58 mV at ff_cold, and the idle current per buffer is 121 uA at tt. This is still above the 0.5 mV that the comparators need, see buffer-idle-compensation.md.

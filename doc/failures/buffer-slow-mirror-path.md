@@ -10,4 +10,4 @@ The pair's tail node carries about 0.8 pF of gate and junction capacitance per d
 
 ## Fix
 
-Each Miller capacitor now has a 4 kohm rppd resistor in series (RZP, RZN), which places a zero near the output pole. The pair went to 300 um x 1 um on an 80 uA tail for more transconductance against the sinks and the mirror, the mirror to 1.5 um long, and each Miller capacitor to 24 um x 24 um. buffer_ac then gave 66 to 80 degrees at every corner, with a crossover of 48 MHz at ss_hot and 89 to 94 MHz at the cold corners.
+Each Miller capacitor got a 4 kohm rppd resistor in series (RZP, RZN), which places a zero near the output pole. The pair went to 300 um x 1 um on an 80 uA tail for more transconductance against the sinks and the mirror, the mirror to 1.5 um long, and each Miller capacitor to 24 um x 24 um. buffer_ac then gave 66 to 80 degrees at every corner, with a crossover of 48 MHz at ss_hot and 89 to 94 MHz at the cold corners.
