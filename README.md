@@ -41,38 +41,39 @@ rutsar.spice carries these pins in this order.
 ## Results
 
 "Sign-off run" is `signoff run signoff/rutsar.toml` from `.ci/run` in a clean clone of commit
-a31a33b on 2026-12-25. Its whole-circuit decks hold the dac_core extracted from its layout, and
+dc53fdb on 2026-12-26. Its whole-circuit decks hold the dac_core extracted from its layout, and
 the other blocks are schematic netlists.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | conversion_tt (adc_sine) | at most 1 LSB | 0.78 LSB, met | tt | sign-off run, transistors, extracted dac_core |
-| power (adc_sine) | at most 2.7 mW | 3.09 mW, not met | tt | sign-off run |
-| dc_codes (adc_dc) | at most 1 LSB | at most 1 LSB in 30 runs, 2 LSB at ff_cold dc_group 5, not met; ff_cold dc_group 6 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | 8 groups at 4 corners | sign-off run |
-| model_agreement (adc_dc with model.agreement) | at most 1 LSB | worst 1 / 2 / 2 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | 8 groups at 4 corners | sign-off run |
-| rate_5msps (stretch) | at most 1 LSB | 1 to 18 LSB, not met | tt, 8 groups at 40 MHz | sign-off run |
-| sndr (adc_sndr, model) | at least 43 dB in each of 20 samples | worst 38.42 / 42.17 / 42.14 / 34.53 dB, 50 of 79 samples below (tt sample 8 gave no value), not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model with parameters from schematic blocks and the extracted dac_core |
-| sndr_stretch | at least 46 dB | not measured, tt sample 8 gave no value; 1 of the other 79 samples reaches 46 dB (46.81 dB at ss_hot) | all four | sign-off run |
+| power (adc_sine) | at most 2.7 mW | 3.08 mW, not met | tt | sign-off run |
+| dc_codes (adc_dc) | at most 1 LSB | at most 1 LSB in 28 runs, 2 LSB at tt dc_group 6 (160 for 162) and at ff_cold dc_groups 5 and 6, not met; tt dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | 8 groups at 4 corners | sign-off run |
+| model_agreement (adc_dc with model.agreement) | at most 1 LSB | worst 2 / 1 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, none for tt dc_group 5, not met | 8 groups at 4 corners | sign-off run |
+| rate_5msps (stretch) | at most 1 LSB | 1 to 18 LSB, dc_group 5 stopped on a timestep, not met | tt, 8 groups at 40 MHz | sign-off run |
+| sndr (adc_sndr, model) | at least 43 dB in each of 20 samples | worst 39.10 / 42.55 / 41.73 / 35.91 dB, 59 of 79 samples below (tt sample 8 gave no value), not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model with parameters from schematic blocks and the extracted dac_core |
+| sndr_stretch | at least 46 dB | not measured, tt sample 8 gave no value; none of the other 79 samples reaches 46 dB (45.73 dB at best, ss_hot) | all four | sign-off run |
 | comparator_offset (comparator_trim) | at most 1.5 mV | 0.525 mV worst of 20 samples, met | tt, residual from -40 to 105 C | sign-off run, schematic |
 | comparator_offset_untrimmed | reported | sigma 1.96 / 1.14 / 1.64 mV (comparators 1 / 2 / 3, 20 samples) | tt | sign-off run |
-| buffer_offset | sigma at most 0.7 mV | 0.659 mV at 0.2, 0.6 and 1.0 V, met | tt, 20 samples | sign-off run, schematic |
-| buffer_phase_margin (buffer_ac) | at least 55 deg | 70.6 / 74.4 / 74.5 / 64.1 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| reference_settling (dac_settle) | at most 0.5 mV at 20 ns | 2.87 / 10.12 / 3.81 / 2.68 mV, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, extracted dac_core, final value from stretched holds of the same run |
+| buffer_offset | sigma at most 0.7 mV | 0.493 mV at 0.2, 0.6 and 1.0 V, met | tt, 20 samples | sign-off run, schematic |
+| buffer_phase_margin (buffer_ac) | at least 55 deg | 70.5 / 74.0 / 72.8 / 65.9 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| reference_settling (dac_settle) | at most 0.5 mV at 20 ns | 5.09 / 12.74 / 6.69 / 5.14 mV, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, extracted dac_core, final value from stretched holds of the same run |
 | logic_bench, logic_reset (ctrl_bench) | 0 | 0 failures, 0 unknown bits, met | no corner | sign-off run |
 | logic_slack_slow, logic_slack_fast, logic_routed (ctrl_flow) | at least 0 ns, 0 violations | 0.373 ns, 0.128 ns, 0 violations, met | slow and fast Liberty | sign-off run |
-| threshold_accuracy (own row, dac_settle) | at most 0.5 LSB | 1.80 / 1.78 / 1.75 / 2.59 LSB, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| threshold_accuracy (own row, dac_settle) | at most 0.5 LSB | 1.92 / 1.76 / 1.66 / 2.27 LSB, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | trim_mode_decisions (own row) | at least 1 | 1, met | tt | sign-off run, transistors |
 | cosim_bit_order (own row) | 0 errors | 0, met | tt | sign-off run |
 | model_trim_offset (own row, model_trim) | at most 1.5 mV | 0.17 / 0.20 / 0.17 / 0.15 mV, met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model |
 | comparator_noise (own row) | at most 0.5 mV rms | 0.23 / 0.28 / 0.20 / 0.19 mV, an estimate from .noise, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | sample_pedestal (own row) | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV worst, met | tt / ss_hot / ss_cold / ff_cold | sign-off run, schematic |
 | switch_guard (own row, dac_driver) | at least 1 ns | 2.46 / 3.73 / 2.23 / 1.63 ns, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| buffer_idle_phase_margin (own row) | at least 45 deg | 51.2 / 53.0 / 57.3 / 46.8 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| buffer_idle_phase_margin (own row) | at least 45 deg | 57.1 / 58.4 / 63.6 / 53.3 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| buffer_offset_th1, _th2, _mid, _end (own rows, buffer_offset_top) | sigma at most 0.7 mV | buf_th1 0.66 / 0.69 / 0.62 / 0.63, buf_th2 0.56 / 0.59 / 0.53 / 0.54, buf_mid 0.63 / 0.64 / 0.60 / 0.61, buf_end 0.54 / 0.57 / 0.51 / 0.52 mV, met | tt / ss_hot / ss_cold / ff_cold, 20 samples | sign-off run, schematic |
 | switch_skew (own row, ctrl_flow) | at most 0.5 ns | 0.27 ns, met | slow and fast Liberty | sign-off run |
-| quarter_points (signoff/dac_core.toml, dac_share) | at most 1.18 mV | 0.58 to 0.83 mV, met | four corners | signoff run of dac_core.toml on the shielded trim switches (2026-12-25), dac_core extracted alone |
-| copy end, source shift and join (dac_settle) | 0.1 / 0.1 / 0.4 mV (budget) | copy end 1.50 / 1.38 / 1.39 / 2.24 mV; join (also the worst source shift) 4.28 / 3.12 / 3.11 / 5.29 mV | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| quarter points after the step-1 share (dac_settle) | | 5.47 / 2.76 / 4.41 / 1.43 mV first conversion, 5.40 / 3.15 / 4.44 / 1.98 mV in steady state | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| smallest break-to-make gap (dac_settle) | at least 1 ns (plan) | 2.31 / 3.45 / 1.98 / 1.56 ns | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| quarter_points (signoff/dac_core.toml, dac_share) | at most 1.18 mV | 0.58 to 0.83 mV, met | four corners | sign-off run of dac_core.toml, dac_core extracted alone |
+| copy end, source shift and join (dac_settle) | 0.1 / 0.1 / 0.4 mV (budget) | copy end 1.43 / 1.99 / 1.24 / 2.18 mV, worst source shift 4.61 / 3.48 / 3.24 / 3.62 mV, join 4.61 / 3.00 / 3.24 / 3.57 mV | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| quarter points after the step-1 share (dac_settle) | | 4.76 / 4.14 / 3.46 / 4.36 mV first conversion, 4.06 / 4.01 / 3.36 / 4.25 mV in steady state | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| smallest break-to-make gap (dac_settle) | at least 1 ns (plan) | 2.31 / 3.46 / 1.98 / 1.56 ns | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 
 The five planted faults of the two configurations, each a patch in tests/cases/ applied to a copy
 (dac_core_unmatched_wire on quarter_points, dac_driver_short_delay on switch_guard,
@@ -88,18 +89,21 @@ Block figures from the cells' own benches (signoff sim, schematic, nominal devic
 | comparator | input noise, estimate from .noise at the latch nodes (mV rms) | 0.23 | 0.28 | 0.19 | 0.19 |
 | comparator | decision at 0.5 LSB after a hard decision of the other sign (ns), comparator_speed | 10.4 | 12.6 | 11.2 | 8.7 |
 | comparator | vin_hold shift, two references stepped 200 mV across it (mV) | -0.04 | -0.12 | 0.01 | 0.00 |
-| buffer | supply idle / on (uA) | 121 / 470 | 119 / 462 | 119 / 437 | 124 / 466 |
-| buffer | start-up after a 200 ns supply ramp (us) | 0.49 | 0.53 | 0.49 | 0.47 |
+| buffer | supply idle / on (uA) | 121 / 466 | 119 / 458 | 119 / 433 | 124 / 461 |
+| buffer | start-up after a 200 ns supply ramp (us) | 0.56 | 0.63 | 0.57 | 0.53 |
 
 The comparator rows come from comparator_noise and comparator_speed (signoff sim, 2026-12-24).
 After the comparator's trim reference moved onto a replica of its pair, comparator_noise gave
 the same figures and comparator_speed 10.42 ns at tt (signoff sim, build/runs/cnoise_b and
-cspeed_tt_b, 2026-12-25; doc/failures/comparator-trim-temperature.md).
+cspeed_tt_b, 2026-12-25; doc/failures/comparator-trim-temperature.md). The buffer rows come from
+buffer_step (signoff sim of crossings/rutsar-crossings.toml at tt, build/runs/bst_fin_tt, and the
+same deck by hand with the header that signoff writes for each other corner, build/explore/fin,
+2026-12-26).
 
-With the extracted dac_core the whole circuit keeps every code of adc_sine within 0.54 LSB at tt.
-The threshold nodes are still 1.7 to 2.5 LSB off at compare time over dac_settle's code paths.
-The largest part is buf_end's join, which moves a holder 3.0 to 5.2 mV at step 2, and the model
-puts most of the lost SNDR on it (doc/model.md). A narrower pair for buf_end and a cascode on
+With the extracted dac_core the whole circuit keeps every code of adc_sine within 0.78 LSB at tt.
+The threshold nodes are still 1.7 to 2.3 LSB off at compare time over dac_settle's code paths.
+buf_end's join moves a holder 3.0 to 4.6 mV at step 2, and the model puts most of the lost SNDR on
+it (doc/model.md). A narrower pair for buf_end and a cascode on
 every buffer's pair were tried and not adopted (doc/failures/buffer-end-narrow-pair.md,
 doc/failures/buffer-end-join.md).
 
@@ -109,8 +113,8 @@ Average power of each block over the eight conversions of adc_sine at tt, from o
 a 0 V meter in every supply pin of the top level (`make power-table`, tools/power_table.py, on the
 adc_sine run of 2026-12-24, run folder build/power/blocks, 2026-12-25). The meters add up to the
 bench's own figure, 3.00 mW, against the specification's 2.7 mW. The table was made before the
-comparator's replica trim reference and the extracted dac_core. The sign-off run gives 3.09 mW
-in all with both, and the table has not been made again.
+comparator's replica trim reference, the extracted dac_core and the present buffer. The sign-off
+run gives 3.08 mW in all, and the table has not been made again.
 
 | Block | Supply | Power (uW) | Plan (uW) |
 |---|---|---|---|
@@ -123,7 +127,7 @@ in all with both, and the table has not been made again.
 | sample_switch | VDDA | 0 | |
 | total | | 3004 | 1850 |
 
-The buffers take 83% of the total. Each idles at about 121 uA and draws 470 uA when on, so their
+The buffers take 83% of the total. Each idles at about 121 uA and draws 466 uA when on, so their
 idle current is what the power row turns on.
 
 ## Error budget
@@ -131,17 +135,17 @@ idle current is what the power row turns on.
 Errors are budgeted at the step-4 thresholds, where an LSB is 3.125 mV. A DC input in mid-code
 keeps its code within one LSB while the sum stays under 1.5 LSB (4.7 mV); a sine sample keeps
 conversion_tt while it stays under 1 LSB. The targets are those of the plan, with the sampling
-pedestal added. Figures are from the sign-off run (cc59fb2, extracted dac_core) unless another
+pedestal added. Figures are from the sign-off run (dc53fdb, extracted dac_core) unless another
 run is named.
 
 | Error source | Target | Measured (tt / ss_hot / ss_cold / ff_cold) |
 |---|---|---|
-| capacitor ratio with node loads, quarter points after the step-1 share | 0.25 LSB (0.8 mV) | 5.65 / 2.93 / 4.57 / 1.32 mV in the whole circuit (first conversion); 0.54 to 0.87 mV on dac_core alone (dac_share) |
-| switch charge left on a node at each copy end | 0.1 mV | 1.53 / 1.35 / 1.41 / 2.28 mV |
+| capacitor ratio with node loads, quarter points after the step-1 share | 0.25 LSB (0.8 mV) | 4.76 / 4.14 / 3.46 / 4.36 mV in the whole circuit (first conversion); 0.58 to 0.83 mV on dac_core alone (dac_share) |
+| switch charge left on a node at each copy end | 0.1 mV | 1.43 / 1.99 / 1.24 / 2.18 mV |
 | comparator kickback on vin_hold, other comparators driven hard | 0.3 mV | -0.04 / -0.12 / 0.01 / 0.00 mV (comparator_kick, signoff sim) |
-| buf_end joining its holder | 0.4 mV | 4.15 / 3.02 / 3.01 / 5.17 mV |
-| settling of each copy 20 ns after its recycle edge | 0.25 mV (row 0.5) | 2.88 / 10.14 / 3.82 / 2.69 mV |
-| buffer offset, sigma | 0.5 mV (row 0.7) | 0.659 mV (tt, 20 samples) |
+| buf_end joining its holder | 0.4 mV | 4.61 / 3.00 / 3.24 / 3.57 mV |
+| settling of each copy 20 ns after its recycle edge | 0.25 mV (row 0.5) | 5.09 / 12.74 / 6.69 / 5.14 mV |
+| buffer offset, sigma | 0.5 mV (row 0.7) | 0.493 mV (tt, samples 1 to 20); 0.545 / 0.567 / 0.522 / 0.527 mV over samples 1 to 100, by hand (doc/failures/buffer-offset-sigma.md) |
 | comparator offset after trim | 0.75 mV (row 1.5) | 0.525 mV worst of 20 samples (tt, -40 to 105 C) |
 | comparator noise, rms | 0.5 mV with kT/C | 0.23 / 0.28 / 0.19 / 0.19 mV, an estimate from .noise |
 | kT/C of the 1 pF hold, rms | | 0.064 mV at 27 C |
@@ -153,7 +157,7 @@ stays within 0.73 mV at every corner and 0.90 mV at every crossing
 (doc/failures/sample-pedestal-ff-cold.md). The held input also moves when the DAC nodes swing
 through the wiring between them (doc/failures/hold-node-coupling.md), which this table does not
 yet carry. The copy chain's entries (copy end, join, settling)
-are each several times their targets and set the threshold errors of 1.7 to 2.5 LSB.
+are each several times their targets and set the threshold errors of 1.7 to 2.3 LSB.
 
 ## Using it
 
@@ -236,36 +240,35 @@ on the model with parameters from that run's own block simulations and prints ag
 
 ## CPU time
 
-Wall time of each run in the sign-off run of a clean clone of a31a33b (`.ci/run`, 2026-12-25) on
+Wall time of each run in the sign-off run of a clean clone of dc53fdb (`.ci/run`, 2026-12-26) on
 this machine, eight cores with eight runs at a time, so each run shares the machine with seven
-others. One whole conversion, about 1 us of clocked transient, takes about 6 CPU minutes at
-reltol 1e-3 and 12 at reltol 1e-4. One decision of three comparators in the trim bench takes 0.7
-to 1.0 CPU s.
+others. One decision of three comparators in the trim bench takes 0.7 to 1.0 CPU s.
 
-| Bench | Runs | Minutes a run | Limit (`minutes`) |
+| Bench | Runs | Minutes a run | Limit (`minutes`, doubled by `patience = 2`) |
 |---|---|---|---|
-| adc_dc, with the model's agreement after each 20 MHz run | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 0.3 (a timestep stop) to 8.6 | 20 |
-| adc_sine | 1 | 20.1 | 30 |
-| adc_sndr | 80 (20 samples at 4 corners) | 0.6 to 1.9 | 4 |
-| trim_mode | 1 | 8.6 | 15 |
-| dac_settle | 4 | 25.2 to 30.5 | 40 |
-| comparator_trim | 20 (tt samples) | 2.9 to 3.8 | 8 |
-| model_trim | 4 | 0.4 to 0.9 | 4 |
-| ctrl_flow | 1 | 1.4 | 10 |
-| ctrl_bench | 1 | 0.2 | 3 |
-| comparator_noise | 4 | under 0.1 | 2 |
+| adc_dc, with the model's agreement after each 20 MHz run | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 0.8 (a timestep stop) to 14.0 | 20 |
+| adc_sine | 1 | 34.5 | 30 |
+| adc_sndr | 80 (20 samples at 4 corners) | 1.0 to 3.5 | 4 |
+| trim_mode | 1 | 13.6 | 15 |
+| dac_settle | 4 | 44.1 to 52.8 | 40 |
+| comparator_trim | 20 (tt samples) | 6.9 to 11.7 | 8 |
+| model_trim | 4 | 1.0 to 2.2 | 4 |
+| ctrl_flow | 1 | 3.5 | 10 |
+| ctrl_bench | 1 | 0.4 | 3 |
+| comparator_noise | 4 | 0.1 | 2 |
 | buffer_offset | 60 (20 samples at 3 inputs) | under 0.1 | 2 |
-| buffer_ac, dac_driver, sample_switch | 4 each | 0.2 to 0.5 | 3 |
-| cosim_probe | 1 | 0.5 | 3 |
+| buffer_offset_top | 80 (20 samples at 4 corners) | 0.1 | 3 |
+| buffer_ac, dac_driver, sample_switch | 4 each | 0.5 to 1.2 | 3 |
+| cosim_probe | 1 | 1.1 | 3 |
 
-The runs add up to about 580 CPU minutes. The whole of `.ci/run` took 89 minutes in that clean
-clone, against 73 in the run of 8ce7274: adc_dc, adc_sine and dac_settle each took about a
-quarter longer a run than there. Between the two runs the sampling switch got its own gate
-driver and the trim switches their shields; which of them slowed the decks was not measured.
-That is over the 60 minutes that the first circuit was given and
-the 45 minutes asked of CI now (the specification aims at 30), so the CI time is listed in
-signoff/pending. dac_settle's four runs start once the other benches have taken the cores and
-set the end of the run.
+The runs add up to about 1120 CPU minutes, and the whole of `.ci/run` took 167 minutes. A run
+took 1.6 to 3 times as long as in the sign-off run of a31a33b (89 minutes in all): the adc_sine
+deck took 33.4 minutes alone on this machine with the previous buffer and with the present one
+alike (build/speed, 2026-12-26), against 20.1 minutes shared there. adc_sine,
+dac_settle and comparator_trim ran past their own minutes, which `patience = 2` in
+signoff/rutsar.toml doubles. The CI time is over the 45 minutes asked of CI (the specification
+aims at 30) and is listed in signoff/pending. dac_settle's four runs start once the other
+benches have taken the cores and set the end of the run.
 
 Two cuts were tried. The model is built once by `make all` in place of once a run, which saves
 about 13 s in each of about 116 runs (adc_sndr, model_trim and the post script of adc_dc).

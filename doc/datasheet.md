@@ -73,31 +73,34 @@ Run S1 is `signoff run signoff/rutsar.toml` in a clean clone of cc59fb2 on 2026-
 the same in a clean clone of 8ce7274, which names the schematic that the rows of adc_dc need.
 The circuit and benches of the two commits are the same. Run S3 is the same in a clean clone of
 a31a33b, after the sampling switch got its own gate driver, the trim switches their shields and
-the model its hold coupling; a figure that S3 changed names S3. Limits in the second column are those
-of the specification and of the project's own rows.
+the model its hold coupling; a figure that S3 changed names S3. Run S4 is the same in a clean
+clone of dc53fdb on 2026-12-26, with the buffer's mirror, folding sinks and pair sized for its
+offset; a figure that S4 changed names S4. Limits in the second column are those of the
+specification and of the project's own rows.
 
 | Parameter | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Resolution | | 8 bits | | | |
 | Conversion rate | | 2.5 MS/s, eight clocks of 20 MHz | | | |
 | Code error, eight conversions of a full-scale sine from power-up | at most 1 LSB | 0.78 LSB | tt | extracted | S3 |
-| Code error, sixteen DC inputs | at most 1 LSB | at most 1 LSB in 30 runs, 2 LSB at ff_cold dc_group 5, not met; ff_cold dc_group 6 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | four corners | extracted | S3 |
+| Code error, sixteen DC inputs | at most 1 LSB | at most 1 LSB in 28 runs, 2 LSB at tt dc_group 6 and ff_cold dc_groups 5 and 6, not met; tt dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | four corners | extracted | S4 |
 | Code error at 5 MS/s (40 MHz clock), stretch | at most 1 LSB | 1 to 18 LSB | tt | extracted | S1 |
-| SNDR, 509-cycle sine at -0.5 dBFS, worst of 20 trimmed samples | at least 43 dB | 38.42 (19 samples) / 42.17 / 42.14 / 34.53 dB | tt / ss_hot / ss_cold / ff_cold | model | S3 |
-| DNL and INL, trimmed, 2048-point ramp | | 5.4 and 6.0 LSB worst, 57 missing codes | ff_cold, worst adc_sndr sample (sample 10) | model | S1, `make plots` |
-| Model against transistors, sixteen DC inputs | at most 1 LSB | worst 1 / 2 / 2 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | four corners | model and extracted | S3 |
-| Total power at 2.5 MS/s | at most 2.7 mW | 3.09 mW | tt | extracted | S1 |
+| SNDR, 509-cycle sine at -0.5 dBFS, worst of 20 trimmed samples | at least 43 dB | 39.10 (19 samples) / 42.55 / 41.73 / 35.91 dB | tt / ss_hot / ss_cold / ff_cold | model | S4 |
+| DNL and INL, trimmed, 2048-point ramp | | 1.6 and 4.4 LSB worst, 48 missing codes | ff_cold, worst adc_sndr sample (sample 10) | model | S4, `make plots` |
+| Model against transistors, sixteen DC inputs | at most 1 LSB | worst 2 / 1 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | four corners | model and extracted | S4 |
+| Total power at 2.5 MS/s | at most 2.7 mW | 3.08 mW | tt | extracted | S4 |
 | Comparator offset after trim at 27 C, -40 to 105 C, 0.2 to 1.0 V, worst of 20 samples | at most 1.5 mV | 0.525 mV | tt models | schematic | S1 |
 | Comparator offset before trim, sigma of 20 samples | reported | 1.96 / 1.14 / 1.64 mV (cmp_th1 / cmp_mid / cmp_th2) | tt | schematic | S1 |
 | Comparator trim step | | about 0.2 mV a code, 6 bits | tt | schematic | doc/model.md |
 | Comparator input noise, rms, an estimate from .noise | at most 0.5 mV | 0.23 / 0.28 / 0.20 / 0.19 mV | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
 | Comparator decision at 0.5 LSB | | 10.4 ns | tt | schematic | comparator_speed, build/runs/cspeed_tt_b |
-| Buffer offset, sigma of 20 samples at 0.2, 0.6 and 1.0 V | at most 0.7 mV | 0.659 mV | tt | schematic | S1 |
-| Buffer phase margin into the DAC and comparator load | at least 55 deg | 70.6 / 74.4 / 74.5 / 64.1 deg | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
-| Idle buffer phase margin | at least 45 deg | 51.2 / 53.0 / 57.3 / 46.8 deg | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
-| Recycled node error 20 ns after its recycle edge | at most 0.5 mV | 2.87 / 10.12 / 3.81 / 2.68 mV | tt / ss_hot / ss_cold / ff_cold | extracted | S3 |
-| Threshold error at compare time | at most 0.5 LSB | 1.80 / 1.78 / 1.75 / 2.59 LSB | tt / ss_hot / ss_cold / ff_cold | extracted | S3 |
-| Quarter points after the step-1 share, dac_core alone | at most 1.18 mV | 0.58 to 0.83 mV | four corners | extracted | signoff run of signoff/dac_core.toml in S3 |
+| Buffer offset, sigma of 20 samples at 0.2, 0.6 and 1.0 V | at most 0.7 mV | 0.493 mV | tt | schematic | S4 |
+| Buffer offset of buf_th1, buf_th2, buf_mid and buf_end on the bias block, sigma of 20 samples at 0.6 V | at most 0.7 mV | 0.51 to 0.69 mV | four corners | schematic | S4 |
+| Buffer phase margin into the DAC and comparator load | at least 55 deg | 70.5 / 74.0 / 72.8 / 65.9 deg | tt / ss_hot / ss_cold / ff_cold | schematic | S4 |
+| Idle buffer phase margin | at least 45 deg | 57.1 / 58.4 / 63.6 / 53.3 deg | tt / ss_hot / ss_cold / ff_cold | schematic | S4 |
+| Recycled node error 20 ns after its recycle edge | at most 0.5 mV | 5.09 / 12.74 / 6.69 / 5.14 mV | tt / ss_hot / ss_cold / ff_cold | extracted | S4 |
+| Threshold error at compare time | at most 0.5 LSB | 1.92 / 1.76 / 1.66 / 2.27 LSB | tt / ss_hot / ss_cold / ff_cold | extracted | S4 |
+| Quarter points after the step-1 share, dac_core alone | at most 1.18 mV | 0.58 to 0.83 mV | four corners | extracted | signoff run of signoff/dac_core.toml in S4 |
 | Sampling pedestal, 0.2 to 1.0 V | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV | tt / ss_hot / ss_cold / ff_cold | schematic | S3 |
 | Track time constant with the 1 kohm source | | 1.67 / 1.93 / 1.82 / 1.47 ns | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
 | Break-to-make guard of a switch driver | at least 1 ns | 2.46 / 3.73 / 2.23 / 1.63 ns | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
@@ -131,8 +134,8 @@ and raises DONE only after a whole conversion. At 40 MHz the same sequence runs 
 Average power of each block at tt over the eight conversions of adc_sine, from one transient with
 a meter in every supply pin (`make power-table`, run of 2026-12-24 on the schematic dac_core and
 the former comparator trim reference). That run gave 3.00 mW in all. Run S1, with the extracted
-dac_core and the replica-biased trim reference, gives 3.09 mW in all, and the table by block has
-not been made again for it.
+dac_core and the replica-biased trim reference, gave 3.09 mW in all, and run S4, with the present
+buffer, 3.08 mW. The table by block has not been made again for either.
 
 | Block | Supply | Power (uW) |
 |---|---|---|
@@ -145,7 +148,7 @@ not been made again for it.
 | sample_switch | VDDA | 0 |
 | total | | 3004 |
 
-Each buffer idles at about 121 uA and draws 470 uA when on, so the idle buffers set most of the
+Each buffer idles at about 121 uA and draws 466 uA when on, so the idle buffers set most of the
 total.
 
 ## Trim procedure
@@ -180,17 +183,17 @@ each.
 
 ![Transfer curve of the model with DNL and INL](transfer.png)
 
-The transfer curve comes from the model of the worst adc_sndr sample of run S1, trimmed, with a
+The transfer curve comes from the model of the worst adc_sndr sample of run S4, trimmed, with a
 ramp of eight inputs a code (model/ramp.py). The steps near codes 64, 128 and 192 are the step-1
 boundaries, where the quarter points carry the share and join errors of the first recycle.
 
 ![Spectrum of the worst adc_sndr sample](spectrum.png)
 
-The spectrum is that of the worst adc_sndr sample of run S1 (1024 samples, no window).
+The spectrum is that of the worst adc_sndr sample of run S4 (1024 samples, no window).
 
 ![A recycled node settling](settling.png)
 
-The worst recycled node of dac_settle at tt in run S1, against its final value from the
+The worst recycled node of dac_settle at tt in run S4, against its final value from the
 stretched hold of the same run, with the 0.5 mV band and the 20 ns mark.
 
 ## Layout

@@ -54,6 +54,14 @@ same case ran through, with codes 127 and 127 for 126 and 129, 2 LSB (signoff si
 build/runs/dc_ff5_now, 2026-12-25). The comparator is unchanged, so its sinks' drains still
 float while vtn starts up; only the time points that meet the swing have moved.
 
+## At tt, after the buffer resize
+
+In the sign-off run of a clean clone of dc53fdb (2026-12-26), with the buffer resized for its
+offset (doc/failures/buffer-offset-sigma.md), ff_cold dc_group 6 ran through (160 and 191) and
+tt dc_group 5 stopped instead, at 761.19 ns, on the 20 MHz and the 40 MHz deck alike. A copy of
+the tt deck that saves every node from 700 ns (build/g5, 2026-12-26) stops at the same point
+with ts6 of every comparator at 9.8 V and kb at 3.6 V, the same swing as above.
+
 ## Fix
 
 Open. The sinks' drains need a path down while vtn starts up. The steering switches cannot give

@@ -43,6 +43,23 @@ back. The buffer_offset deck over samples 1 to 100 now gives 0.545 mV at tt, 0.5
 0.522 mV at ss_cold and 0.527 mV at ff_cold, and 0.43 to 0.65 mV in its blocks of 20 at tt (by
 hand, build/explore/fin). The figures of the rows are in the README.
 
+## Effect on the conversion
+
+The longer pair draws more charge from its source node when it wakes (source_kick_mv in
+buffer_step 0.79 mV at tt against 0.54 mV before), and the code of adc_dc at tt, dc_group 6 moved
+by one. Copies of that deck run by hand (build/g6, 2026-12-26) gave:
+
+| Buffer | Codes for 162 and 190 |
+| --- | --- |
+| before the fix | 161 and 191 |
+| as built | 160 and 191 |
+| as built with the pair 240 um x 1 um and the sinks 79 um x 14 um | 161 and 191 |
+| old pair and sinks, mirror as built, 6.2 kohm zero | 161 and 191 |
+
+The 1 um pair keeps that code but leaves 0.607 mV over samples 1 to 100 at tt, with blocks of 20
+up to 0.715 mV (build/explore/k4), so the pair stays at 1.25 um. The code already sat 1 LSB off
+before the fix, where the copy chain leaves the thresholds about 1.5 LSB off.
+
 ## Tried and not adopted
 
 Each was run by hand on buffer_ac's and buffer_step's decks with the corner's models
