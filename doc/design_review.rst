@@ -235,7 +235,8 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
      - serious
      - The same four code paths are converted again in the same run with every hold half
        stretched to 100 ns.
-     - ``dac_settle``.
+     - ``dac_settle`` ``error_mv``: 5.09 / 12.74 / 6.69 / 5.14 mV at tt / ss_hot / ss_cold /
+       ff_cold from those holds (sign-off run of a clean clone of dc53fdb, 2026-12-26).
    * - B12
      - CI took 60 minutes.
      - minor
@@ -244,7 +245,8 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
        8ce7274 (2026-12-25), with the model's benches and the controller's flow added, over
        the 60 and 45 minutes asked; listed in signoff/pending.
    * - B13
-     - Buffer offset sigma was 0.733 mV over 100 samples and 0.659 mV over samples 1 to 20.
+     - Offset sigma was 0.733 mV over 100 samples, 0.659 mV over samples 1 to 20.
      - serious
-     - Mirror 4x and sinks 2x area, pair 1.25 um long, 8 kohm zero.
-     - ``buffer_offset_th1`` to ``_end``, top-level buffers, four corners.
+     - Mirror 4x, sinks 2x area, pair 1.25 um long.
+     - ``buffer_offset_th1`` to ``_end`` at four corners, 0.51 to 0.69 mV in the sign-off run
+       of dc53fdb.
