@@ -250,3 +250,9 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
      - Mirror 4x, sinks 2x area, pair 1.25 um long.
      - ``buffer_offset_th1`` to ``_end`` at four corners, 0.51 to 0.69 mV in the sign-off run
        of dc53fdb.
+   * - B14
+     - Pedestal, track time, idle margin and dc_codes were claimed beyond the benches that gave
+       them, and no start-up wait was given.
+     - minor
+     - Datasheet, README and pending narrowed; RST_N held 0.8 us.
+     - Documents only; no run.

@@ -30,7 +30,7 @@ rutsar.spice carries these pins in this order.
 | VREF1, VREF2 | in | analog | 1.0 V and 0.2 V references, each with 100 nF to VSSA on the board |
 | IBIAS | in | analog | 10 uA bias current into the macro |
 | CLK | in | VDDD | 20 MHz conversion clock (40 MHz in the 5 MS/s mode) |
-| RST_N | in | VDDD | asynchronous reset, low active |
+| RST_N | in | VDDD | asynchronous reset, low active; hold it low for at least 0.8 us after VDDA, VDDD, VREF1, VREF2 and IBIAS reach their levels, since conversions started sooner give wrong codes |
 | TRIM | in | VDDD | trim mode |
 | TRIM_TH1_5 to TRIM_TH1_0, TRIM_MID_5 to TRIM_MID_0, TRIM_TH2_5 to TRIM_TH2_0 | in | VDDD | comparator trim words, offset binary with code 32 as zero trim |
 | CODE_7 to CODE_0 | out | VDDD | result, valid while DONE is high; in trim mode CODE_2 to CODE_0 carry the raw decisions of cmp_th2, cmp_mid and cmp_th1 |
@@ -48,7 +48,7 @@ the other blocks are schematic netlists.
 |---|---|---|---|---|
 | conversion_tt (adc_sine) | at most 1 LSB | 0.78 LSB, met | tt | sign-off run, transistors, extracted dac_core |
 | power (adc_sine) | at most 2.7 mW | 3.08 mW, not met | tt | sign-off run |
-| dc_codes (adc_dc) | at most 1 LSB | at most 1 LSB in 28 runs, 2 LSB at tt dc_group 6 (160 for 162) and at ff_cold dc_groups 5 and 6, not met; tt dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | 8 groups at 4 corners | sign-off run |
+| dc_codes (adc_dc) | at most 1 LSB | at most 1 LSB in 28 runs, 2 LSB at tt dc_group 6 (160 for 162) and at ff_cold dc_groups 5 and 6, not met; at tt it also fails on inputs across full scale other than these sixteen; tt dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | 8 groups at 4 corners | sign-off run |
 | model_agreement (adc_dc with model.agreement) | at most 1 LSB | worst 2 / 1 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, none for tt dc_group 5, not met | 8 groups at 4 corners | sign-off run |
 | rate_5msps (stretch) | at most 1 LSB | 1 to 18 LSB, dc_group 5 stopped on a timestep, not met | tt, 8 groups at 40 MHz | sign-off run |
 | sndr (adc_sndr, model) | at least 43 dB in each of 20 samples | worst 39.10 / 42.55 / 41.73 / 35.91 dB, 59 of 79 samples below (tt sample 8 gave no value), not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model with parameters from schematic blocks and the extracted dac_core |
@@ -65,9 +65,9 @@ the other blocks are schematic netlists.
 | cosim_bit_order (own row) | 0 errors | 0, met | tt | sign-off run |
 | model_trim_offset (own row, model_trim) | at most 1.5 mV | 0.17 / 0.20 / 0.17 / 0.15 mV, met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model |
 | comparator_noise (own row) | at most 0.5 mV rms | 0.23 / 0.28 / 0.20 / 0.19 mV, an estimate from .noise, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| sample_pedestal (own row) | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV worst, met | tt / ss_hot / ss_cold / ff_cold | sign-off run, schematic |
+| sample_pedestal (own row) | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV worst, met with 30 fF in place of the comparators and dac_core; with them on vin_hold it fails 1.5 mV at tt, ss_cold and ff_cold | tt / ss_hot / ss_cold / ff_cold | sign-off run, schematic |
 | switch_guard (own row, dac_driver) | at least 1 ns | 2.46 / 3.73 / 2.23 / 1.63 ns, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| buffer_idle_phase_margin (own row) | at least 45 deg | 57.1 / 58.4 / 63.6 / 53.3 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| buffer_idle_phase_margin (own row) | at least 45 deg | 57.1 / 58.4 / 63.6 / 53.3 deg, met with two open switches and an ideal input; in the top level it fails 45 deg at ff_cold | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | buffer_offset_th1, _th2, _mid, _end (own rows, buffer_offset_top) | sigma at most 0.7 mV | buf_th1 0.66 / 0.69 / 0.62 / 0.63, buf_th2 0.56 / 0.59 / 0.53 / 0.54, buf_mid 0.63 / 0.64 / 0.60 / 0.61, buf_end 0.54 / 0.57 / 0.51 / 0.52 mV, met | tt / ss_hot / ss_cold / ff_cold, 20 samples | sign-off run, schematic |
 | switch_skew (own row, ctrl_flow) | at most 0.5 ns | 0.27 ns, met | slow and fast Liberty | sign-off run |
 | quarter_points (signoff/dac_core.toml, dac_share) | at most 1.18 mV | 0.58 to 0.83 mV, met | four corners | sign-off run of dac_core.toml, dac_core extracted alone |
@@ -85,7 +85,7 @@ Block figures from the cells' own benches (signoff sim, schematic, nominal devic
 | Block | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | dac_driver | break-to-make guard (ns) | 2.46 | 3.73 | 2.23 | 1.63 |
-| sample_switch | track time constant (ns) | 1.67 | 1.93 | 1.82 | 1.47 |
+| sample_switch | track time constant (ns), with 30 fF in place of the comparators and dac_core; longer at every corner with them on vin_hold | 1.67 | 1.93 | 1.82 | 1.47 |
 | comparator | input noise, estimate from .noise at the latch nodes (mV rms) | 0.23 | 0.28 | 0.19 | 0.19 |
 | comparator | decision at 0.5 LSB after a hard decision of the other sign (ns), comparator_speed | 10.4 | 12.6 | 11.2 | 8.7 |
 | comparator | vin_hold shift, two references stepped 200 mV across it (mV) | -0.04 | -0.12 | 0.01 | 0.00 |
@@ -149,12 +149,15 @@ run is named.
 | comparator offset after trim | 0.75 mV (row 1.5) | 0.525 mV worst of 20 samples (tt, -40 to 105 C) |
 | comparator noise, rms | 0.5 mV with kT/C | 0.23 / 0.28 / 0.19 / 0.19 mV, an estimate from .noise |
 | kT/C of the 1 pF hold, rms | | 0.064 mV at 27 C |
-| sampling pedestal on vin_hold, 0.2 to 1.0 V | 0.5 LSB (1.5 mV, row sample_pedestal) | -0.31 to +0.37 / +0.18 to +0.73 / -0.19 to +0.49 / -0.71 to +0.73 mV (sample_switch, signoff sim, build/runs/ped_5, 2026-12-25) |
+| sampling pedestal on vin_hold, 0.2 to 1.0 V | 0.5 LSB (1.5 mV, row sample_pedestal) | -0.31 to +0.37 / +0.18 to +0.73 / -0.19 to +0.49 / -0.71 to +0.73 mV (sample_switch, signoff sim, build/runs/ped_5, 2026-12-25) with 30 fF in place of the comparators and dac_core; with them on vin_hold it fails 1.5 mV at tt, ss_cold and ff_cold |
 
 The switch's gate now falls through a resistor in its own driver, so most of the channel
-charge leaves through the source side and the pedestal no longer follows the overdrive; it
+charge leaves through the source side and the pedestal no longer follows the overdrive. With
+30 fF on vin_hold in place of the three comparators and dac_core, as sample_switch loads it, it
 stays within 0.73 mV at every corner and 0.90 mV at every crossing
-(doc/failures/sample-pedestal-ff-cold.md). The held input also moves when the DAC nodes swing
+(doc/failures/sample-pedestal-ff-cold.md). With the top level's own load on vin_hold it fails
+1.5 mV at tt, ss_cold and ff_cold, and the track time constant is longer at every corner; no
+bench of the project carries that load yet. The held input also moves when the DAC nodes swing
 through the wiring between them (doc/failures/hold-node-coupling.md), which this table does not
 yet carry. The copy chain's entries (copy end, join, settling)
 are each several times their targets and set the threshold errors of 1.7 to 2.3 LSB.

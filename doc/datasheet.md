@@ -41,7 +41,7 @@ buf_mid's output between uses.
 | VREF1, VREF2 | in | analog | 1.0 V and 0.2 V references, each with 100 nF to VSSA on the board |
 | IBIAS | in | analog | 10 uA bias current into the macro |
 | CLK | in | VDDD | 20 MHz conversion clock (40 MHz in the 5 MS/s mode) |
-| RST_N | in | VDDD | asynchronous reset, active low |
+| RST_N | in | VDDD | asynchronous reset, active low; hold it low for at least 0.8 us after VDDA, VDDD, VREF1, VREF2 and IBIAS reach their levels |
 | TRIM | in | VDDD | trim mode |
 | TRIM_TH1_5 to TRIM_TH1_0 | in | VDDD | trim word of cmp_th1, offset binary with code 32 as zero trim |
 | TRIM_MID_5 to TRIM_MID_0 | in | VDDD | trim word of cmp_mid |
@@ -58,6 +58,7 @@ buf_mid's output between uses.
 | VDDA | 3.0 to 3.6 V |
 | VDDD | 1.08 to 1.32 V |
 | Temperature | -40 to 105 C |
+| Start-up | hold RST_N low for at least 0.8 us after VDDA, VDDD, VREF1, VREF2 and IBIAS reach their levels; conversions started sooner give wrong codes, because the buffers and the comparators' trim reference are not yet biased. Every whole-circuit bench ramps the supplies for 200 ns and releases RST_N at 1 us. |
 | Input range | VREF2 to VREF1 (0.2 to 1.0 V), 1 LSB = 3.125 mV |
 | Clock | 20 MHz (2.5 MS/s), 40 MHz in the 5 MS/s mode |
 
@@ -83,7 +84,7 @@ specification and of the project's own rows.
 | Resolution | | 8 bits | | | |
 | Conversion rate | | 2.5 MS/s, eight clocks of 20 MHz | | | |
 | Code error, eight conversions of a full-scale sine from power-up | at most 1 LSB | 0.78 LSB | tt | extracted | S3 |
-| Code error, sixteen DC inputs | at most 1 LSB | at most 1 LSB in 28 runs, 2 LSB at tt dc_group 6 and ff_cold dc_groups 5 and 6, not met; tt dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | four corners | extracted | S4 |
+| Code error, sixteen DC inputs | at most 1 LSB | at most 1 LSB in 28 runs, 2 LSB at tt dc_group 6 and ff_cold dc_groups 5 and 6, not met; at tt it also fails on inputs across full scale other than these sixteen; tt dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | four corners | extracted | S4 |
 | Code error at 5 MS/s (40 MHz clock), stretch | at most 1 LSB | 1 to 18 LSB | tt | extracted | S1 |
 | SNDR, 509-cycle sine at -0.5 dBFS, worst of 20 trimmed samples | at least 43 dB | 39.10 (19 samples) / 42.55 / 41.73 / 35.91 dB | tt / ss_hot / ss_cold / ff_cold | model | S4 |
 | DNL and INL, trimmed, 2048-point ramp | | 1.6 and 4.4 LSB worst, 48 missing codes | ff_cold, worst adc_sndr sample (sample 10) | model | S4, `make plots` |
@@ -97,12 +98,12 @@ specification and of the project's own rows.
 | Buffer offset, sigma of 20 samples at 0.2, 0.6 and 1.0 V | at most 0.7 mV | 0.493 mV | tt | schematic | S4 |
 | Buffer offset of buf_th1, buf_th2, buf_mid and buf_end on the bias block, sigma of 20 samples at 0.6 V | at most 0.7 mV | 0.51 to 0.69 mV | four corners | schematic | S4 |
 | Buffer phase margin into the DAC and comparator load | at least 55 deg | 70.5 / 74.0 / 72.8 / 65.9 deg | tt / ss_hot / ss_cold / ff_cold | schematic | S4 |
-| Idle buffer phase margin | at least 45 deg | 57.1 / 58.4 / 63.6 / 53.3 deg | tt / ss_hot / ss_cold / ff_cold | schematic | S4 |
+| Idle buffer phase margin | at least 45 deg | 57.1 / 58.4 / 63.6 / 53.3 deg with two open switches and an ideal input; in the top level it fails 45 deg at ff_cold | tt / ss_hot / ss_cold / ff_cold | schematic | S4 |
 | Recycled node error 20 ns after its recycle edge | at most 0.5 mV | 5.09 / 12.74 / 6.69 / 5.14 mV | tt / ss_hot / ss_cold / ff_cold | extracted | S4 |
 | Threshold error at compare time | at most 0.5 LSB | 1.92 / 1.76 / 1.66 / 2.27 LSB | tt / ss_hot / ss_cold / ff_cold | extracted | S4 |
 | Quarter points after the step-1 share, dac_core alone | at most 1.18 mV | 0.58 to 0.83 mV | four corners | extracted | signoff run of signoff/dac_core.toml in S4 |
-| Sampling pedestal, 0.2 to 1.0 V | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV | tt / ss_hot / ss_cold / ff_cold | schematic | S3 |
-| Track time constant with the 1 kohm source | | 1.67 / 1.93 / 1.82 / 1.47 ns | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
+| Sampling pedestal, 0.2 to 1.0 V | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV with 30 fF in place of the comparators and dac_core; with them on vin_hold it fails 1.5 mV at tt, ss_cold and ff_cold | tt / ss_hot / ss_cold / ff_cold | schematic | S3 |
+| Track time constant with the 1 kohm source | | 1.67 / 1.93 / 1.82 / 1.47 ns with 30 fF in place of the comparators and dac_core; longer at every corner with them on vin_hold | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
 | Break-to-make guard of a switch driver | at least 1 ns | 2.46 / 3.73 / 2.23 / 1.63 ns | tt / ss_hot / ss_cold / ff_cold | schematic | S1 |
 | Controller slack with a 5% derate, routed | at least 0 ns | 0.373 ns slow, 0.128 ns fast | sg13g2_stdcell slow and fast | routed | S1 |
 | Routed skew between switch controls | at most 0.5 ns | 0.27 ns | slow and fast | routed | S1 |

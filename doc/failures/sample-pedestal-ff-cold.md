@@ -98,5 +98,13 @@ agreement (0 LSB), and codes 0 and 10 at 40 MHz (4 LSB, the stretch row rate_5ms
 Hand runs of the same two decks with the previous cell (build/scratch/adc_base, 2026-12-25)
 gave the same four codes. No other group or corner of adc_dc, and no adc_sndr, was run.
 
+These figures hold for the sample_switch bench, which puts 30 fF on vin_hold in place of the
+three comparators and dac_core. With the top level's own load on vin_hold (the three
+comparators with their clock low and the extracted dac_core with every switch open), the switch
+driven through its own drive from a 1 kohm source, the pedestal fails the 1.5 mV row at tt (at
+0.2 and 0.6 V), at ss_cold (at 0.2 V) and at ff_cold (at every level), and the track time
+constant is longer at every corner. No bench of the project carries that load yet, and the
+cell was not changed for it.
+
 Mismatch was not run. Because a 0.1 um error in the dummy moves the pedestal by 0.5 to 0.8 mV,
 the dummy must be drawn to the width above.
