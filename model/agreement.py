@@ -4,8 +4,11 @@ As a post script of adc_dc (post = "python3 -m model.agreement") it reads code_a
 and code_b from the deck's run.log, converts the same two inputs on the model at
 the run's corner and prints agreement_lsb.
 """
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -15,7 +18,7 @@ from trim.ngspice import Bench, SimulationError
 from .blocks import BlockError
 from .device import ModelError
 
-from .device import ModelProcess
+from .device import ModelProcess, built
 from .sndr import VREF1, VREF2, prepare
 
 # the sixteen mid-code inputs of adc_dc, two a dc_group
@@ -27,14 +30,83 @@ FIGURE = re.compile(r"^\s*(code_a|code_b)\s*=\s*(\S+)\s*$")
 ADC_DC_WORDS = (32, 32, 32)
 
 
-def model_codes(folder, header, netlist, vdd, vddd, celsius, seed, inputs, words=ADC_DC_WORDS):
-    """Codes of the model, with its parameters from this folder's own block simulations.
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
+GROUP_PARAMETER = re.compile(r"^\s*\.param\s+dc_group\s*=\s*\S+\s*$", re.IGNORECASE)
+
+
+def expanded(path, seen=None):
+    """A netlist's text with every file that it includes, for a key of what it simulates."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return ""
+    seen.add(path)
+    parts = []
+    for line in path.read_text().splitlines():
+        parts.append(line)
+        match = INCLUDE.match(line)
+        if match:
+            included = Path(match.group(1))
+            if not included.is_absolute():
+                included = path.parent / included
+            parts.append(expanded(included, seen))
+    return "\n".join(parts)
+
+
+def corner_key(header, netlist, vdd, vddd, celsius, seed):
+    """A key of everything that the block simulations read: one per corner in a sign-off run.
+
+    The eight dc_groups of a corner differ in their header by the dc_group line alone,
+    which no block simulation reads.
+    """
+    lines = [line for line in expanded(header).splitlines() if not GROUP_PARAMETER.match(line)]
+    text = "\n".join(lines + [expanded(netlist), f"{vdd!r} {vddd!r} {celsius!r} {seed!r}"])
+    return hashlib.sha256(text.encode()).hexdigest()[:20]
+
+
+def corner_parameters(folder, header, netlist, vdd, vddd, celsius, seed, shared):
+    """The model's parameter file for this corner, from its block simulations.
+
+    Every dc_group at a corner takes the same parameters, so the first post script at the
+    corner runs the block simulations and leaves its parameter file in shared; the others
+    wait on its lock and read that file. A run that fails leaves nothing there, and the next
+    one runs the simulations itself.
+    """
+    shared = Path(shared)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = corner_key(header, netlist, vdd, vddd, celsius, seed)
+    kept = shared / f"{key}.txt"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not kept.exists():
+            _, parameter_file, *_ = prepare(folder, header, netlist, vdd, vddd, celsius, seed)
+            shutil.copyfile(parameter_file, shared / f"{key}.part")
+            os.replace(shared / f"{key}.part", kept)
+            (Path(folder) / "parameters_from.txt").write_text(
+                f"block simulations run here, kept as {kept}\n")
+        else:
+            (Path(folder) / "parameters_from.txt").write_text(
+                f"parameters read from {kept}, which the block simulations of an earlier"
+                " dc_group at this corner wrote\n")
+    parameter_file = Path(folder) / "model_parameters.txt"
+    shutil.copyfile(kept, parameter_file)
+    return built(), parameter_file
+
+
+def model_codes(folder, header, netlist, vdd, vddd, celsius, seed, inputs, words=ADC_DC_WORDS,
+                shared=None):
+    """Codes of the model, with its parameters from block simulations at this corner.
 
     inputs are the DC levels in volts, converted one a conversion in order, with
-    the trim words fixed as the transistor deck fixes them.
+    the trim words fixed as the transistor deck fixes them. With shared, the block
+    simulations are run once for all runs that name the same folder (corner_parameters).
     """
     folder = Path(folder)
-    binary, parameter_file, *_ = prepare(folder, header, netlist, vdd, vddd, celsius, seed)
+    if shared is None:
+        binary, parameter_file, *_ = prepare(folder, header, netlist, vdd, vddd, celsius, seed)
+    else:
+        binary, parameter_file = corner_parameters(folder, header, netlist, vdd, vddd, celsius,
+                                                   seed, shared)
     process = ModelProcess(binary, parameter_file, seed, folder / "agreement.log")
     try:
         process.send("words " + " ".join(str(word) for word in words))
@@ -115,7 +187,9 @@ def main():
             header = deck_header(folder / "run.sp", work / "header.spice")
         if not Path(netlist).exists():
             netlist = str(folder / "cells.spice")
-        model = model_codes(work, header, netlist, vdd, vddd, celsius, seed, inputs)
+        # beside the run folders of this bench, so it lasts as long as this sign-off run
+        shared = folder.parent / "agreement_parameters"
+        model = model_codes(work, header, netlist, vdd, vddd, celsius, seed, inputs, shared=shared)
         difference = agreement_lsb(model, transistors)
     except (SimulationError, BlockError, ModelError, DeviceError, OSError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)

@@ -19,9 +19,12 @@ LEVELS = (0.2, 0.6, 1.0)
 COMPARATORS = ("cmp_th1", "cmp_mid", "cmp_th2")
 BUFFERS = ("buf_th1", "buf_th2", "buf_mid", "buf_end")
 
-# the balance sweep covers the trim range and the widest offset with room to spare
+# the balance sweep covers the trim range and the widest offset with room to spare; on a 1 mV
+# grid in place of 0.25 mV, linear interpolation moved no offset by more than 1.02 uV over the
+# 1260 sweeps of adc_sndr in the sign-off run of dc53fdb (tools/balance_step.py), a fiftieth
+# of the 50 uV that the transient bisections end at, and the sweeps take about half the time
 SWEEP_HALF_WIDTH = 0.03
-SWEEP_STEP = 0.00025
+SWEEP_STEP = 0.001
 
 # noise-free bisection about the balance, 0.05 mV wide at its end, with trim/'s fallbacks beyond
 ANCHOR_LEVEL = 0.6

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -182,3 +183,51 @@ def test_group_inputs_and_a_garbled_run_log(tmp_path):
     log.write_text("code_a = 110\n")
     with pytest.raises(ValueError):
         transistor_codes(log)
+
+
+def test_corner_key_ignores_the_dc_group_alone(tmp_path):
+    from model.agreement import corner_key
+    cells = tmp_path / "cells.spice"
+    inner = tmp_path / "inner.spice"
+    inner.write_text(".subckt a x\nr1 x 0 1k\n.ends\n")
+    cells.write_text(f'.include "{inner}"\n')
+    headers = []
+    for name, text in (("g1", ".temp 27\n.param dc_group=1\n"), ("g2", ".temp 27\n.param dc_group=2\n"),
+                       ("hot", ".temp 105\n.param dc_group=1\n")):
+        header = tmp_path / f"{name}.spice"
+        header.write_text(text)
+        headers.append(header)
+    key = corner_key(headers[0], cells, 3.3, 1.2, 27.0, 1)
+    assert corner_key(headers[1], cells, 3.3, 1.2, 27.0, 1) == key
+    assert corner_key(headers[2], cells, 3.3, 1.2, 27.0, 1) != key
+    assert corner_key(headers[0], cells, 3.0, 1.2, 27.0, 1) != key
+    # a change in an included cell, as a planted fault makes, gives another key
+    inner.write_text(".subckt a x\nr1 x 0 2k\n.ends\n")
+    assert corner_key(headers[0], cells, 3.3, 1.2, 27.0, 1) != key
+
+
+def test_corner_parameters_run_the_block_simulations_once(tmp_path, monkeypatch):
+    from model import agreement
+    runs = []
+
+    def fake_prepare(folder, *args):
+        runs.append(folder)
+        path = Path(folder) / "model_parameters.txt"
+        path.write_text(f"# from {folder}\n")
+        return "binary", path
+
+    monkeypatch.setattr(agreement, "prepare", fake_prepare)
+    monkeypatch.setattr(agreement, "built", lambda: "binary")
+    header = tmp_path / "header.spice"
+    header.write_text(".param dc_group=1\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    shared = tmp_path / "shared"
+    files = []
+    for group in ("a", "b"):
+        work = tmp_path / group
+        work.mkdir()
+        files.append(agreement.corner_parameters(work, header, cells, 3.3, 1.2, 27.0, 1, shared)[1])
+    assert runs == [tmp_path / "a"]
+    assert files[1].read_text() == files[0].read_text() == f"# from {tmp_path / 'a'}\n"
+    assert "earlier dc_group" in (tmp_path / "b" / "parameters_from.txt").read_text()

@@ -93,7 +93,7 @@ with the corner's models, supplies and temperature and the sample's mismatch see
 
 **Comparator balance.** With the clock low the clamp devices carry nothing, so the cascode
 currents into o1 and o2 are what the latch integrates once the clock rises. Each reference is
-swept over 60 mV in 0.25 mV steps at trim code 32, and the offset is the input difference at
+swept over 60 mV in 1 mV steps at trim code 32, and the offset is the input difference at
 which the two currents are equal. Each trim slice is a long current source that sends its
 current into d1 or into VDDA, so every other code follows from the slice currents of one
 operating point. The balance leaves the latch's own mismatch out, which moved the offset by up
