@@ -58,9 +58,17 @@ xadc VIN VREF1 VREF2 IBIAS CLK RST_N TRIM
 
 .control
 set num_threads=1
+* the d_cosim and bridge instances make ngspice cut trtol from 7 to 1 for the whole circuit.
+* at 20 mhz, 3 gave a tt run (dc_group 6) the same codes with every dac node within 0.29 mv of
+* trtol 1 at each compare, in a fifth less time; at 40 mhz it moved top1 by 1.0 mv and a code
+* by one, so those runs keep 1 (hand runs of this deck, 2026-12-26)
+if tclk gt 40n
+  set xtrtol=3
+end
 save CODE_7 CODE_6 CODE_5 CODE_4 CODE_3 CODE_2 CODE_1 CODE_0 DONE ideal_a ideal_b
-* the second done pulse comes 17.3 clocks after the reset
-let t_stop = t_reset + 19 * tclk
+* the second done pulse rises 17.26 clocks after the reset at every corner and rate, and its
+* code is read 5 ns later
+let t_stop = t_reset + 17.5 * tclk + 5n
 tran 0.5n $&t_stop 0 5n
 
 * the first two done pulses carry the two codes

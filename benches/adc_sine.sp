@@ -40,6 +40,9 @@ xadc VIN VREF1 VREF2 IBIAS CLK RST_N TRIM
 
 .control
 set num_threads=1
+* trtol 3 in place of the 1 that the d_cosim and bridge instances force, as adc_dc at 20 mhz,
+* where a tt run kept its codes with every dac node within 0.29 mv at each compare
+set xtrtol=3
 save CODE_7 CODE_6 CODE_5 CODE_4 CODE_3 CODE_2 CODE_1 CODE_0 DONE vin_source
 + VDDA VDDD ref1_source ref2_source vdda#branch vddd#branch vref1#branch vref2#branch
 tran 0.5n 4.65u 0 5n
