@@ -240,10 +240,10 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
    * - B12
      - CI took 60 minutes.
      - minor
-     - The whole-circuit decks use a 5 ns largest step and a 1 us reset wait.
-     - The README's CPU table: CI took 73 minutes in the sign-off run of a clean clone of
-       8ce7274 (2026-12-25), with the model's benches and the controller's flow added, over
-       the 60 and 45 minutes asked; listed in signoff/pending.
+     - 5 ns largest step, 1 us reset wait; adc_dc and adc_sine at trtol 3; block simulations
+       once a corner.
+     - The README's CPU table: 138 minutes in the sign-off run of a clean clone of ea0bb50
+       (2026-12-26), over CI's 7200 s (doc/failures/ci-time.md); listed in signoff/pending.
    * - B13
      - Offset sigma was 0.733 mV over 100 samples, 0.659 mV over samples 1 to 20.
      - serious

@@ -42,14 +42,17 @@ rutsar.spice carries these pins in this order.
 
 "Sign-off run" is `signoff run signoff/rutsar.toml` from `.ci/run` in a clean clone of commit
 dc53fdb on 2026-12-26. Its whole-circuit decks hold the dac_core extracted from its layout, and
-the other blocks are schematic netlists.
+the other blocks are schematic netlists. The rows dc_codes and model_agreement come from the
+same in a clean clone of ea0bb50 (2026-12-26), where adc_dc runs at trtol 3 at 20 MHz (CPU
+time, below); that run gave every other figure of this table again, the sndr figures within
+0.02 dB.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | conversion_tt (adc_sine) | at most 1 LSB | 0.78 LSB, met | tt | sign-off run, transistors, extracted dac_core |
 | power (adc_sine) | at most 2.7 mW | 3.08 mW, not met | tt | sign-off run |
-| dc_codes (adc_dc) | at most 1 LSB | at most 1 LSB in 28 runs, 2 LSB at tt dc_group 6 (160 for 162) and at ff_cold dc_groups 5 and 6, not met; at tt it also fails on inputs across full scale other than these sixteen; tt dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | 8 groups at 4 corners | sign-off run |
-| model_agreement (adc_dc with model.agreement) | at most 1 LSB | worst 2 / 1 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, none for tt dc_group 5, not met | 8 groups at 4 corners | sign-off run |
+| dc_codes (adc_dc) | at most 1 LSB | at most 1 LSB in 29 runs, 2 LSB at tt dc_group 6 (160 for 162) and at ff_cold dc_groups 5 and 6, not met; at tt it also fails on inputs across full scale other than these sixteen | 8 groups at 4 corners | sign-off run |
+| model_agreement (adc_dc with model.agreement) | at most 1 LSB | worst 2 / 2 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | 8 groups at 4 corners | sign-off run |
 | rate_5msps (stretch) | at most 1 LSB | 1 to 18 LSB, dc_group 5 stopped on a timestep, not met | tt, 8 groups at 40 MHz | sign-off run |
 | sndr (adc_sndr, model) | at least 43 dB in each of 20 samples | worst 39.10 / 42.55 / 41.73 / 35.91 dB, 59 of 79 samples below (tt sample 8 gave no value), not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model with parameters from schematic blocks and the extracted dac_core |
 | sndr_stretch | at least 46 dB | not measured, tt sample 8 gave no value; none of the other 79 samples reaches 46 dB (45.73 dB at best, ss_hot) | all four | sign-off run |
@@ -243,39 +246,51 @@ on the model with parameters from that run's own block simulations and prints ag
 
 ## CPU time
 
-Wall time of each run in the sign-off run of a clean clone of dc53fdb (`.ci/run`, 2026-12-26) on
-this machine, eight cores with eight runs at a time, so each run shares the machine with seven
-others. One decision of three comparators in the trim bench takes 0.7 to 1.0 CPU s.
+Wall time of each run in the sign-off run of a clean clone of ea0bb50 (`.ci/run`, 2026-12-26)
+on this machine, eight cores with eight runs at a time. Eight ngspice runs at once each take
+about 1.65 times as long as one alone (six copies of a trim device deck beside two other runs,
+48 s against 29 s), so the eight cores give about five cores' work.
 
 | Bench | Runs | Minutes a run | Limit (`minutes`, doubled by `patience = 2`) |
 |---|---|---|---|
-| adc_dc, with the model's agreement after each 20 MHz run | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 0.8 (a timestep stop) to 14.0 | 20 |
-| adc_sine | 1 | 34.5 | 30 |
-| adc_sndr | 80 (20 samples at 4 corners) | 1.0 to 3.5 | 4 |
-| trim_mode | 1 | 13.6 | 15 |
-| dac_settle | 4 | 44.1 to 52.8 | 40 |
-| comparator_trim | 20 (tt samples) | 6.9 to 11.7 | 8 |
-| model_trim | 4 | 1.0 to 2.2 | 4 |
-| ctrl_flow | 1 | 3.5 | 10 |
-| ctrl_bench | 1 | 0.4 | 3 |
-| comparator_noise | 4 | 0.1 | 2 |
+| adc_dc | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 1.3 (a timestep stop) to 8.7 | 20 |
+| adc_dc's post, the model's agreement | 32 (20 MHz runs) | 1.4 to 2.8, the first of each corner running the block simulations and the others waiting for it | with its run |
+| adc_sine | 1 | 25.8 | 30 |
+| adc_sndr | 80 (20 samples at 4 corners) | 1.1 to 3.4 | 4 |
+| trim_mode | 1 | 11.3 | 15 |
+| dac_settle | 4 | 35.8 to 44.7 | 40 |
+| comparator_trim | 20 (tt samples) | 5.7 to 7.8 | 8 |
+| model_trim | 4 | 0.5 to 1.1 | 4 |
+| ctrl_flow | 1 | 3.3 | 10 |
+| ctrl_bench | 1 | 0.3 | 3 |
+| comparator_noise | 4 | under 0.1 | 2 |
 | buffer_offset | 60 (20 samples at 3 inputs) | under 0.1 | 2 |
 | buffer_offset_top | 80 (20 samples at 4 corners) | 0.1 | 3 |
-| buffer_ac, dac_driver, sample_switch | 4 each | 0.5 to 1.2 | 3 |
+| buffer_ac, dac_driver, sample_switch | 4 each | 0.4 to 1.3 | 3 |
 | cosim_probe | 1 | 1.1 | 3 |
 
-The runs add up to about 1120 CPU minutes, and the whole of `.ci/run` took 167 minutes. A run
-took 1.6 to 3 times as long as in the sign-off run of a31a33b (89 minutes in all): the adc_sine
-deck took 33.4 minutes alone on this machine with the previous buffer and with the present one
-alike (build/speed, 2026-12-26), against 20.1 minutes shared there. adc_sine,
-dac_settle and comparator_trim ran past their own minutes, which `patience = 2` in
-signoff/rutsar.toml doubles. The CI time is over the 45 minutes asked of CI (the specification
-aims at 30) and is listed in signoff/pending. dac_settle's four runs start once the other
-benches have taken the cores and set the end of the run.
+The runs add up to about 910 CPU minutes, and the whole of `.ci/run` took 138 minutes (8285 s).
+signoff starts the runs in the order of the rows, so dac_settle's four start last, at 88
+minutes, and set the end. That is over the 45 minutes asked of CI (the specification aims at
+30) and over the 7200 s in which CI stopped the landing after dc53fdb, whose `.ci/run` took 167
+minutes here; it is listed in signoff/pending. The same decks ran 1.6 to 3 times as long on
+2026-12-26 as in the sign-off run of a31a33b on 2026-12-25 (89 minutes in all).
 
-Two cuts were tried. The model is built once by `make all` in place of once a run, which saves
-about 13 s in each of about 116 runs (adc_sndr, model_trim and the post script of adc_dc).
-dac_settle at tt with reltol 1e-3 in place of 1e-4 ran in 13.4 minutes in place of 20.8 on one
-core, but moved join_mv from 4.15 to 5.08 mV and error_mv from 2.88 to 2.99 mV (signoff sim,
-build/runs/ds_base and ds_r3, 2026-12-25), which is too much against rows of 0.5 mV, so the
-deck keeps reltol 1e-4.
+What was cut since dc53fdb (doc/failures/ci-time.md):
+
+- adc_dc's post runs the model's block simulations once a corner, and the other dc_groups of
+  the corner read its parameter file. The eight runs of a corner end within a minute of each
+  other, so seven posts wait on the first one, and the saving is mostly in CPU, not in time.
+- The model's comparator balance sweeps step 1 mV in place of 0.25 mV.
+- ngspice cuts trtol from 7 to 1 for the whole circuit when a deck holds the d_cosim controller
+  and its bridges. adc_dc at 20 MHz and adc_sine run at trtol 3 (`set xtrtol=3`): at tt,
+  dc_group 6, every dac node stayed within 0.29 mV of trtol 1 at each compare with the same
+  codes, in a fifth less time (hand runs, 2026-12-26). The 40 MHz runs keep trtol 1, where trtol
+  3 moved a node by 1.0 mV and a code by one. In the sign-off run, trtol 3 moved one code of the
+  32 (ss_hot dc_group 8, 254 to 253) and let tt dc_group 5 run through.
+- adc_dc's transient ends 5 ns after the second code is read, 17.5 clocks after the reset.
+
+dac_settle keeps trtol 1 and reltol 1e-4: at tt, error_mv was 5.09 / 5.23 / 5.37 / 5.76 mV at
+trtol 1 / 2 / 3 / 7 (hand runs, 2026-12-26), and with reltol 1e-3 join_mv moved from 4.15 to
+5.08 mV (signoff sim, build/runs/ds_base and ds_r3, 2026-12-25), too much against rows of
+0.5 mV. The model is built once by `make all` in place of once a run.

@@ -76,19 +76,20 @@ The circuit and benches of the two commits are the same. Run S3 is the same in a
 a31a33b, after the sampling switch got its own gate driver, the trim switches their shields and
 the model its hold coupling; a figure that S3 changed names S3. Run S4 is the same in a clean
 clone of dc53fdb on 2026-12-26, with the buffer's mirror, folding sinks and pair sized for its
-offset; a figure that S4 changed names S4. Limits in the second column are those of the
-specification and of the project's own rows.
+offset; a figure that S4 changed names S4. Run S5 is the same in a clean clone of ea0bb50 on
+2026-12-26, with adc_dc and adc_sine at trtol 3; a figure that S5 changed names S5. Limits in the
+second column are those of the specification and of the project's own rows.
 
 | Parameter | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Resolution | | 8 bits | | | |
 | Conversion rate | | 2.5 MS/s, eight clocks of 20 MHz | | | |
 | Code error, eight conversions of a full-scale sine from power-up | at most 1 LSB | 0.78 LSB | tt | extracted | S3 |
-| Code error, sixteen DC inputs | at most 1 LSB | at most 1 LSB in 28 runs, 2 LSB at tt dc_group 6 and ff_cold dc_groups 5 and 6, not met; at tt it also fails on inputs across full scale other than these sixteen; tt dc_group 5 stopped on a timestep (doc/failures/adc-dc-ff-cold-timestep.md) | four corners | extracted | S4 |
+| Code error, sixteen DC inputs | at most 1 LSB | at most 1 LSB in 29 runs, 2 LSB at tt dc_group 6 and ff_cold dc_groups 5 and 6, not met; at tt it also fails on inputs across full scale other than these sixteen | four corners | extracted | S5 |
 | Code error at 5 MS/s (40 MHz clock), stretch | at most 1 LSB | 1 to 18 LSB | tt | extracted | S1 |
 | SNDR, 509-cycle sine at -0.5 dBFS, worst of 20 trimmed samples | at least 43 dB | 39.10 (19 samples) / 42.55 / 41.73 / 35.91 dB | tt / ss_hot / ss_cold / ff_cold | model | S4 |
 | DNL and INL, trimmed, 2048-point ramp | | 1.6 and 4.4 LSB worst, 48 missing codes | ff_cold, worst adc_sndr sample (sample 10) | model | S4, `make plots` |
-| Model against transistors, sixteen DC inputs | at most 1 LSB | worst 2 / 1 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | four corners | model and extracted | S4 |
+| Model against transistors, sixteen DC inputs | at most 1 LSB | worst 2 / 2 / 1 / 4 LSB at tt / ss_hot / ss_cold / ff_cold, not met | four corners | model and extracted | S5 |
 | Total power at 2.5 MS/s | at most 2.7 mW | 3.08 mW | tt | extracted | S4 |
 | Comparator offset after trim at 27 C, -40 to 105 C, 0.2 to 1.0 V, worst of 20 samples | at most 1.5 mV | 0.525 mV | tt models | schematic | S1 |
 | Comparator offset before trim, sigma of 20 samples | reported | 1.96 / 1.14 / 1.64 mV (cmp_th1 / cmp_mid / cmp_th2) | tt | schematic | S1 |

@@ -62,6 +62,11 @@ tt dc_group 5 stopped instead, at 761.19 ns, on the 20 MHz and the 40 MHz deck a
 the tt deck that saves every node from 700 ns (build/g5, 2026-12-26) stops at the same point
 with ts6 of every comparator at 9.8 V and kb at 3.6 V, the same swing as above.
 
+In the sign-off run of a clean clone of ea0bb50 (2026-12-26), where adc_dc runs at trtol 3 at
+20 MHz (doc/failures/ci-time.md), tt dc_group 5 ran through at 20 MHz (125 and 128, 1 LSB); the
+40 MHz deck, still at trtol 1, stopped at 761.19 ns as before. The drains float as before, so
+the time points alone decide whether a run meets the swing.
+
 ## Fix
 
 Open. The sinks' drains need a path down while vtn starts up. The steering switches cannot give
