@@ -93,20 +93,17 @@ def corner_parameters(folder, header, netlist, vdd, vddd, celsius, seed, shared)
     return built(), parameter_file
 
 
-def model_codes(folder, header, netlist, vdd, vddd, celsius, seed, inputs, words=ADC_DC_WORDS,
-                shared=None):
+def model_codes(folder, header, netlist, vdd, vddd, celsius, seed, inputs, shared,
+                words=ADC_DC_WORDS):
     """Codes of the model, with its parameters from block simulations at this corner.
 
     inputs are the DC levels in volts, converted one a conversion in order, with
-    the trim words fixed as the transistor deck fixes them. With shared, the block
-    simulations are run once for all runs that name the same folder (corner_parameters).
+    the trim words fixed as the transistor deck fixes them. The block simulations
+    run once for all runs that name the same shared folder (corner_parameters).
     """
     folder = Path(folder)
-    if shared is None:
-        binary, parameter_file, *_ = prepare(folder, header, netlist, vdd, vddd, celsius, seed)
-    else:
-        binary, parameter_file = corner_parameters(folder, header, netlist, vdd, vddd, celsius,
-                                                   seed, shared)
+    binary, parameter_file = corner_parameters(folder, header, netlist, vdd, vddd, celsius,
+                                               seed, shared)
     process = ModelProcess(binary, parameter_file, seed, folder / "agreement.log")
     try:
         process.send("words " + " ".join(str(word) for word in words))
@@ -189,7 +186,7 @@ def main():
             netlist = str(folder / "cells.spice")
         # beside the run folders of this bench, so it lasts as long as this sign-off run
         shared = folder.parent / "agreement_parameters"
-        model = model_codes(work, header, netlist, vdd, vddd, celsius, seed, inputs, shared=shared)
+        model = model_codes(work, header, netlist, vdd, vddd, celsius, seed, inputs, shared)
         difference = agreement_lsb(model, transistors)
     except (SimulationError, BlockError, ModelError, DeviceError, OSError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
