@@ -229,7 +229,8 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
        side, and the nmos dummy is driven from that gate at 4.81 um
        (doc/failures/sample-pedestal-ff-cold.md).
      - ``sample_pedestal`` row (1.5 mV): +0.37 / +0.73 / +0.49 / +0.73 mV worst at tt / ss_hot /
-       ss_cold / ff_cold (signoff sim, build/runs/ped_5, 2026-12-25); met.
+       ss_cold / ff_cold (signoff sim, build/runs/ped_5, 2026-12-25); met with 30 fF in place of
+       the comparators and dac_core, which no bench yet replaces with the top level's load (B14).
    * - B11
      - dac_settle's final value came from a second pass that did not keep the charge history.
      - serious
