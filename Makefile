@@ -80,11 +80,15 @@ crossings: all
 	signoff sim -j 2 crossings/rutsar-crossings.toml adc_dc --corner ss_high_cold,sf_high_cold,ff_low_hot \
 	  --at dc_group=1 --out build/crossings/adc_dc
 
+# one run more than there are cores, because adc_dc's post scripts wait on the block
+# simulations of their corner and the short runs at the end would wait behind the long ones
+RUNS ?= $(shell echo $$(( $$(nproc) + 1 )))
+
 test: all
 	python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest
 	python3 -m pytest -q tests
 	status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  signoff run $$config || status=1; done; \
+	  signoff run -j $(RUNS) $$config || status=1; done; \
 	echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

@@ -1,30 +1,19 @@
 rutsar reference dac settling through every code
 
-* four conversions at 20 mhz, then the same four code paths with the hold half of every
-* recycle stretched to 100 ns, which gives each recycled node its final value in the same run
+* four conversions on code paths that recycle every code at steps 1 to 3, with the hold half of
+* every recycle stretched to 100 ns, which gives each recycled node its final value in the same
+* conversion
 .param t_ramp=200n t_reset=1u
 .param tclk=50n hold=100n
 .param stretch={hold - tclk/2}
 .param first={t_reset + 2.25*tclk}
-.param settle_start={first + 32*tclk}
 .param period={8*tclk + 3*stretch}
 .csparam tclk={tclk}
 .csparam stretch={stretch}
 .csparam first={first}
-.csparam settle_start={settle_start}
 .csparam period={period}
 
-vdda VDDA 0 pwl(0 0 {t_ramp} {vdd})
-vddd VDDD 0 pwl(0 0 {t_ramp} {vddd})
-vref1 ref1_source 0 pwl(0 0 {t_ramp} 1.0)
-rref1 ref1_source VREF1 0.1
-cref1 VREF1 0 100n
-vref2 ref2_source 0 pwl(0 0 {t_ramp} 0.2)
-rref2 ref2_source VREF2 0.1
-cref2 VREF2 0 100n
-ibias VDDA IBIAS pwl(0 0 {t_ramp} 10u)
-vhold vin_hold 0 0.6
-vrst RST_N 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vddd})
+.include "$ROOT/benches/reference_path.inc"
 
 * clock
 * rising edge j of a settling conversion, with the low half after each recycle edge stretched
@@ -39,112 +28,52 @@ vclk_settle clk_settle 0 pwl(0 0
 + {rise(5) + 0.5n} {vddd} {rise(5) + tclk/2} {vddd} {rise(5) + tclk/2 + 0.5n} 0 {rise(6)} 0
 + {rise(6) + 0.5n} {vddd} {rise(6) + tclk/2} {vddd} {rise(6) + tclk/2 + 0.5n} 0 {rise(7)} 0
 + {rise(7) + 0.5n} {vddd} {rise(7) + tclk/2} {vddd} {rise(7) + tclk/2 + 0.5n} 0 {rise(8)} 0
-+ ) r=0 td={settle_start}
-bclk CLK 0 v={time < settle_start - tclk/4 ? v(clk_fast) : v(clk_settle)}
++ ) r=0 td={first}
+bclk CLK 0 v={time < first - tclk/4 ? v(clk_fast) : v(clk_settle)}
 
 * forced decisions
 * paths a to d have step codes 3 0 2 0, 1 3 0 0, 0 2 3 0 and 2 1 1 0, so every code is
 * recycled at steps 1 to 3 and buf_end joins each holder at steps 2 and 3. the th1 and th2
 * levels follow the swap flag, which keeps each word a clean thermometer code
 * decision k of conversion n is set 0.1 clock into its compare half
-.func start(n) {n < 4 ? first + 8*n*tclk : settle_start + (n - 4)*period}
-.func on(n, k) {start(n) + (2*k - 1.4)*tclk + (n < 4 ? 0 : stretch*min(k - 1, 3))}
+.func on(n, k) {first + n*period + (2*k - 1.4)*tclk + stretch*min(k - 1, 3)}
 .func off(n, k) {on(n, k + 1) - 0.1n}
 vdec_th1 dec_th1 0 pwl(0 0 {on(0,1) - 0.1n} 0
 + {on(0,1)} {vddd} {off(0,1)} {vddd} {on(0,2)} 0 {off(0,2)} 0 {on(0,3)} 0 {off(0,3)} 0 {on(0,4)} 0 {off(0,4)} 0
 + {on(1,1)} 0 {off(1,1)} 0 {on(1,2)} {vddd} {off(1,2)} {vddd} {on(1,3)} 0 {off(1,3)} 0 {on(1,4)} 0 {off(1,4)} 0
 + {on(2,1)} 0 {off(2,1)} 0 {on(2,2)} 0 {off(2,2)} 0 {on(2,3)} {vddd} {off(2,3)} {vddd} {on(2,4)} 0 {off(2,4)} 0
 + {on(3,1)} 0 {off(3,1)} 0 {on(3,2)} 0 {off(3,2)} 0 {on(3,3)} 0 {off(3,3)} 0 {on(3,4)} 0 {off(3,4)} 0
-+ {on(4,1)} {vddd} {off(4,1)} {vddd} {on(4,2)} 0 {off(4,2)} 0 {on(4,3)} 0 {off(4,3)} 0 {on(4,4)} 0 {off(4,4)} 0
-+ {on(5,1)} 0 {off(5,1)} 0 {on(5,2)} {vddd} {off(5,2)} {vddd} {on(5,3)} 0 {off(5,3)} 0 {on(5,4)} 0 {off(5,4)} 0
-+ {on(6,1)} 0 {off(6,1)} 0 {on(6,2)} 0 {off(6,2)} 0 {on(6,3)} {vddd} {off(6,3)} {vddd} {on(6,4)} 0 {off(6,4)} 0
-+ {on(7,1)} 0 {off(7,1)} 0 {on(7,2)} 0 {off(7,2)} 0 {on(7,3)} 0 {off(7,3)} 0 {on(7,4)} 0 {off(7,4)} 0
 + )
 vdec_mid dec_mid 0 pwl(0 0 {on(0,1) - 0.1n} 0
 + {on(0,1)} {vddd} {off(0,1)} {vddd} {on(0,2)} 0 {off(0,2)} 0 {on(0,3)} {vddd} {off(0,3)} {vddd} {on(0,4)} 0 {off(0,4)} 0
 + {on(1,1)} 0 {off(1,1)} 0 {on(1,2)} {vddd} {off(1,2)} {vddd} {on(1,3)} 0 {off(1,3)} 0 {on(1,4)} 0 {off(1,4)} 0
 + {on(2,1)} 0 {off(2,1)} 0 {on(2,2)} {vddd} {off(2,2)} {vddd} {on(2,3)} {vddd} {off(2,3)} {vddd} {on(2,4)} 0 {off(2,4)} 0
 + {on(3,1)} {vddd} {off(3,1)} {vddd} {on(3,2)} 0 {off(3,2)} 0 {on(3,3)} 0 {off(3,3)} 0 {on(3,4)} 0 {off(3,4)} 0
-+ {on(4,1)} {vddd} {off(4,1)} {vddd} {on(4,2)} 0 {off(4,2)} 0 {on(4,3)} {vddd} {off(4,3)} {vddd} {on(4,4)} 0 {off(4,4)} 0
-+ {on(5,1)} 0 {off(5,1)} 0 {on(5,2)} {vddd} {off(5,2)} {vddd} {on(5,3)} 0 {off(5,3)} 0 {on(5,4)} 0 {off(5,4)} 0
-+ {on(6,1)} 0 {off(6,1)} 0 {on(6,2)} {vddd} {off(6,2)} {vddd} {on(6,3)} {vddd} {off(6,3)} {vddd} {on(6,4)} 0 {off(6,4)} 0
-+ {on(7,1)} {vddd} {off(7,1)} {vddd} {on(7,2)} 0 {off(7,2)} 0 {on(7,3)} 0 {off(7,3)} 0 {on(7,4)} 0 {off(7,4)} 0
 + )
 vdec_th2 dec_th2 0 pwl(0 0 {on(0,1) - 0.1n} 0
 + {on(0,1)} {vddd} {off(0,1)} {vddd} {on(0,2)} 0 {off(0,2)} 0 {on(0,3)} 0 {off(0,3)} 0 {on(0,4)} 0 {off(0,4)} 0
 + {on(1,1)} {vddd} {off(1,1)} {vddd} {on(1,2)} {vddd} {off(1,2)} {vddd} {on(1,3)} 0 {off(1,3)} 0 {on(1,4)} 0 {off(1,4)} 0
 + {on(2,1)} 0 {off(2,1)} 0 {on(2,2)} 0 {off(2,2)} 0 {on(2,3)} {vddd} {off(2,3)} {vddd} {on(2,4)} 0 {off(2,4)} 0
 + {on(3,1)} 0 {off(3,1)} 0 {on(3,2)} {vddd} {off(3,2)} {vddd} {on(3,3)} {vddd} {off(3,3)} {vddd} {on(3,4)} 0 {off(3,4)} 0
-+ {on(4,1)} {vddd} {off(4,1)} {vddd} {on(4,2)} 0 {off(4,2)} 0 {on(4,3)} 0 {off(4,3)} 0 {on(4,4)} 0 {off(4,4)} 0
-+ {on(5,1)} {vddd} {off(5,1)} {vddd} {on(5,2)} {vddd} {off(5,2)} {vddd} {on(5,3)} 0 {off(5,3)} 0 {on(5,4)} 0 {off(5,4)} 0
-+ {on(6,1)} 0 {off(6,1)} 0 {on(6,2)} 0 {off(6,2)} 0 {on(6,3)} {vddd} {off(6,3)} {vddd} {on(6,4)} 0 {off(6,4)} 0
-+ {on(7,1)} 0 {off(7,1)} 0 {on(7,2)} {vddd} {off(7,2)} {vddd} {on(7,3)} {vddd} {off(7,3)} {vddd} {on(7,4)} 0 {off(7,4)} 0
 + )
-
-* sparse KLU is about a quarter faster on the whole circuit; no .noise runs here
-.option klu
 
 .model ctrl_rtl d_cosim simulation="$ROOT/build/ctrl/ctrl_cosim.so" delay=10p
 
-xseq CLK RST_N 0 dec_th1 dec_mid dec_th2
-+ code7 code6 code5 code4 code3 code2 code1 code0 done
-+ d_smp db_smp d_rst db_rst d_r_top1 db_r_top1 d_r_bot1 db_r_bot1 d_x_th1 db_x_th1
-+ d_x_th2 db_x_th2 d_mid_short db_mid_short d_c3_share db_c3_share d_c3_short db_c3_short d_pa_ref db_pa_ref
-+ d_pa_top1 db_pa_top1 d_pa_top2 db_pa_top2 d_pb_ref db_pb_ref d_pb_bot2 db_pb_bot2 d_pb_bot1 db_pb_bot1
-+ d_sleep_t1 db_sleep_t1 d_sleep_t2 db_sleep_t2 d_sleep_mid db_sleep_mid d_sleep_end db_sleep_end d_t1_top1 db_t1_top1
-+ d_t1_bot1 db_t1_bot1 d_t1_top2 db_t1_top2 d_t1_bot2 db_t1_bot2 d_t2_top1 db_t2_top1 d_t2_bot1 db_t2_bot1
-+ d_t2_top2 db_t2_top2 d_t2_bot2 db_t2_bot2 d_m_top2 db_m_top2 d_m_bot2 db_m_bot2 d_m_th1 db_m_th1
-+ d_m_th2 db_m_th2 d_e_top1 db_e_top1 d_e_bot1 db_e_bot1 d_e_th1 db_e_th1 d_e_th2 db_e_th2
-+ d_es_top2 db_es_top2 d_es_bot2 db_es_bot2 d_es_rest db_es_rest d_trim_sw db_trim_sw d_cmp_clk db_cmp_clk
-+ VDDD VDDA 0 0 sequencer
-xdac VREF1 VREF2 vin_hold top1 bot1 top2 bot2 th1 th2 bo_t1 bo_t2 bo_m bo_e end_in
-+ d_rst db_rst d_r_top1 db_r_top1 d_r_bot1 db_r_bot1 d_x_th1 db_x_th1 d_x_th2 db_x_th2
-+ d_mid_short db_mid_short d_c3_share db_c3_share d_c3_short db_c3_short
-+ d_pa_ref db_pa_ref d_pa_top1 db_pa_top1 d_pa_top2 db_pa_top2
-+ d_pb_ref db_pb_ref d_pb_bot2 db_pb_bot2 d_pb_bot1 db_pb_bot1
-+ d_t1_top1 db_t1_top1 d_t1_bot1 db_t1_bot1 d_t1_top2 db_t1_top2 d_t1_bot2 db_t1_bot2
-+ d_t2_top1 db_t2_top1 d_t2_bot1 db_t2_bot1 d_t2_top2 db_t2_top2 d_t2_bot2 db_t2_bot2
-+ d_m_top2 db_m_top2 d_m_bot2 db_m_bot2 d_m_th1 db_m_th1 d_m_th2 db_m_th2
-+ d_e_top1 db_e_top1 d_e_bot1 db_e_bot1 d_e_th1 db_e_th1 d_e_th2 db_e_th2
-+ d_es_top2 db_es_top2 d_es_bot2 db_es_bot2 d_es_rest db_es_rest d_trim_sw db_trim_sw
-+ 0 dac_core
-xbuf_th1 th1 bo_t1 bo_t1 db_sleep_t1 ib_th1 VDDA 0 buffer
-xbuf_th2 th2 bo_t2 bo_t2 db_sleep_t2 ib_th2 VDDA 0 buffer
-xbuf_mid top1 bo_m bo_m db_sleep_mid ib_mid VDDA 0 buffer
-xbuf_end end_in bo_e bo_e db_sleep_end ib_end VDDA 0 buffer
-xbias IBIAS ib_th1 ib_th2 ib_mid ib_end ib_cmp1 ib_cmp2 ib_cmp3 VDDA 0 bias
-
-* comparator gates on the reference nodes, as in the adc
-cgate_th1 th1 0 10f
-cgate_mid top1 0 10f
-cgate_th2 th2 0 10f
-
 .control
 set num_threads=1
-save top1 bot1 top2 bot2 th1 th2 VREF1 VREF2 done code7 code6 code5 code4 code3 code2 code1 code0
-+ d_rst d_c3_share d_mid_short d_cmp_clk d_pa_top1 d_pa_ref d_c3_short d_es_rest d_es_bot2 d_t1_bot1
-tran 0.5n 5.2u 0 5n
+save top1 bot1 top2 bot2 th1 th2 done code7 code6 code5 code4 code3 code2 code1 code0
++ d_c3_share d_mid_short
+* the last code is read 32 ns before the stop
+let t_stop = first + 4 * period - 12.5n
+tran 0.5n $&t_stop 0 5n
 
-* step codes of paths a to d, steps 1 to 4, repeated by the settling conversions
+* step codes of paths a to d, steps 1 to 4
 compose paths values 3 0 2 0 1 3 0 0 0 2 3 0 2 1 1 0
-
-let starts = 0 * vector(8)
-let stretches = 0 * vector(8)
-let conversion = 0
-while conversion lt 8
-  if conversion lt 4
-    let starts[conversion] = first + 8 * conversion * tclk
-  else
-    let starts[conversion] = settle_start + (conversion - 4) * period
-    let stretches[conversion] = stretch
-  end
-  let conversion = conversion + 1
-end
 
 * codes read back at each done
 let half_vddd = 0.5 * vecmax(v(done))
 let conversion = 0
-while conversion lt 8
+while conversion lt 4
   let pulse = conversion + 1
   let t_done = -1
   meas tran t_done when v(done)=half_vddd rise=$&pulse
@@ -161,7 +90,7 @@ while conversion lt 8
     let value = 2 * value + (level gt half_vddd)
     let bit = bit - 1
   end
-  let base = 4 * (conversion - 4 * floor(conversion / 4))
+  let base = 4 * conversion
   let intended = 64 * paths[base] + 16 * paths[base + 1] + 4 * paths[base + 2] + paths[base + 3]
   if value ne intended
     echo "error: conversion $&conversion gave code $&value instead of $&intended"
@@ -170,159 +99,94 @@ while conversion lt 8
   let conversion = conversion + 1
 end
 
-* walk every step of every conversion
+* walk every step
 * a failed read keeps its sentinel, 1 kV apart from the other read of its pair
 let settle_worst = 0
 let copy_end_worst = 0
-let source_worst = 0
-let join_worst = 0
-let threshold_worst = 0
-let counts = 0 * vector(5)
+let counts = 0 * vector(2)
 set settle_where = none
 set copy_end_where = none
-set source_where = none
-set join_where = none
-set threshold_where = none
 let conversion = 0
-while conversion lt 8
-  let base = 4 * (conversion - 4 * floor(conversion / 4))
-  let t_start = starts[conversion]
-  let extra = stretches[conversion]
+while conversion lt 4
+  let base = 4 * conversion
+  let t_start = first + conversion * period
   let low = 0
   let high = 1
   let swap = 0
   let step = 1
-  while step le 4
+  while step lt 4
     let code = paths[base + step - 1]
-    let t_share = t_start + (2 * step - 2) * tclk + (step - 1) * extra
+    let t_share = t_start + (2 * step - 2) * tclk + (step - 1) * stretch
     let t_recycle = t_share + tclk
-    let t_copy_end = t_recycle + tclk + extra
+    let t_copy_end = t_recycle + tclk + stretch
 
-    * thresholds at the end of compare, 20 mhz conversions only
-    if conversion lt 4
-      let t_compare = t_recycle - 1n
-      let ref1 = 1e3
-      meas tran ref1 find v(VREF1) at=$&t_compare
-      let ref2 = -1e3
-      meas tran ref2 find v(VREF2) at=$&t_compare
-      let span = ref1 - ref2
-      let ideal = vector(3)
-      let ideal[0] = ref2 + span * (3 * high + low) / 4
-      let ideal[1] = ref2 + span * (high + 3 * low) / 4
-      let ideal[2] = ref2 + span * (high + low) / 2
-      let index = 0
-      foreach node th1 th2 top1
-        let level = 1e3
-        meas tran level find v($node) at=$&t_compare
-        let target = ideal[index]
-        if (swap eq 1) & (index lt 2)
-          let target = ideal[1 - index]
-        end
-        let error = abs(level - target) / 3.125m
-        let counts[4] = counts[4] + 1
-        if error gt threshold_worst
-          let threshold_worst = error
-          set threshold_where = "$node, conversion $&conversion, step $&step"
-        end
-        let index = index + 1
-      end
+    * nodes a buffer or a pin drives in this recycle (top1 bot1 top2 bot2 th1 th2)
+    let driven = 0 * vector(6)
+    if (code eq 3) | (code eq 0)
+      let driven[0] = 1
+    end
+    let driven[1] = 1
+    if code ne 3
+      let driven[2] = 1
+    end
+    if code ne 0
+      let driven[3] = 1
+    end
+    if swap eq 0
+      let driven[4] = code le 1
+      let driven[5] = code ge 2
+    else
+      let driven[4] = code ge 2
+      let driven[5] = code le 1
     end
 
-    if step lt 4
-      * nodes a buffer or a pin drives in this recycle (top1 bot1 top2 bot2 th1 th2)
-      let driven = 0 * vector(6)
-      if (code eq 3) | (code eq 0)
-        let driven[0] = 1
-      end
-      let driven[1] = 1
-      if code ne 3
-        let driven[2] = 1
-      end
-      if code ne 0
-        let driven[3] = 1
-      end
-      if swap eq 0
-        let driven[4] = code le 1
-        let driven[5] = code ge 2
-      else
-        let driven[4] = code ge 2
-        let driven[5] = code le 1
-      end
+    let index = 0
+    foreach node top1 bot1 top2 bot2 th1 th2
+      let holder = (index eq 2) | (index eq 3)
+      set where = "$node, conversion $&conversion, step $&step, code $&code"
+      if driven[index] eq 1
 
-      let index = 0
-      foreach node top1 bot1 top2 bot2 th1 th2
-        let holder = (index eq 2) | (index eq 3)
-        set where = "$node, conversion $&conversion, step $&step, code $&code"
-        if driven[index] eq 1
-
-          * settling 20 ns after the recycle edge against the end of the stretched hold
-          if conversion ge 4
-            let t_early = t_recycle + 20n
-            let t_final = t_copy_end - 1n
-            let early = 1e3
-            meas tran early find v($node) at=$&t_early
-            let final = -1e3
-            meas tran final find v($node) at=$&t_final
-            let difference = abs(early - final)
-            let counts[0] = counts[0] + 1
-            if difference gt settle_worst
-              let settle_worst = difference
-              set settle_where = "$where"
-            end
-          end
-
-          * copy end. the holders are never in share and are read late in the share half.
-          * the other nodes are read 0.2 ns before their share switch gate reaches 0.1 V,
-          * which leaves out the buffer going to sleep
-          let t_before = t_copy_end - 1n
-          if holder eq 1
-            let t_after = t_copy_end + tclk / 2 - 1n
-          else
-            set gate = d_mid_short
-            if index ge 4
-              set gate = d_c3_share
-            end
-            let t_make = -1
-            meas tran t_make when v($gate)=0.1 rise=1 from=$&t_copy_end
-            let t_after = t_make - 0.2n
-          end
-          let before = 1e3
-          meas tran before find v($node) at=$&t_before
-          let after = -1e3
-          meas tran after find v($node) at=$&t_after
-          let difference = abs(after - before)
-          let counts[1] = counts[1] + 1
-          if difference gt copy_end_worst
-            let copy_end_worst = difference
-            set copy_end_where = "$where"
-          end
-        else
-
-          * sources, and buf_end's holder from step 2 on
-          if (conversion lt 4) & ((step gt 1) | (holder eq 0))
-            let t_before = t_recycle - 1n
-            let t_after = t_copy_end - 1n
-            let before = 1e3
-            meas tran before find v($node) at=$&t_before
-            let after = -1e3
-            meas tran after find v($node) at=$&t_after
-            let difference = abs(after - before)
-            let counts[2] = counts[2] + 1
-            if difference gt source_worst
-              let source_worst = difference
-              set source_where = "$where"
-            end
-            if holder eq 1
-              let counts[3] = counts[3] + 1
-              if difference gt join_worst
-                let join_worst = difference
-                set join_where = "$where"
-              end
-            end
-          end
+        * settling 20 ns after the recycle edge against the end of the stretched hold
+        let t_early = t_recycle + 20n
+        let t_final = t_copy_end - 1n
+        let early = 1e3
+        meas tran early find v($node) at=$&t_early
+        let final = -1e3
+        meas tran final find v($node) at=$&t_final
+        let difference = abs(early - final)
+        let counts[0] = counts[0] + 1
+        if difference gt settle_worst
+          let settle_worst = difference
+          set settle_where = "$where"
         end
-        let index = index + 1
+
+        * copy end. the holders are never in share and are read late in the share half.
+        * the other nodes are read 0.2 ns before their share switch gate reaches 0.1 V,
+        * which leaves out the buffer going to sleep
+        let t_before = t_copy_end - 1n
+        if holder eq 1
+          let t_after = t_copy_end + tclk / 2 - 1n
+        else
+          set gate = d_mid_short
+          if index ge 4
+            set gate = d_c3_share
+          end
+          let t_make = -1
+          meas tran t_make when v($gate)=0.1 rise=1 from=$&t_copy_end
+          let t_after = t_make - 0.2n
+        end
+        let before = 1e3
+        meas tran before find v($node) at=$&t_before
+        let after = -1e3
+        meas tran after find v($node) at=$&t_after
+        let difference = abs(after - before)
+        let counts[1] = counts[1] + 1
+        if difference gt copy_end_worst
+          let copy_end_worst = difference
+          set copy_end_where = "$where"
+        end
       end
+      let index = index + 1
     end
 
     * next interval
@@ -338,80 +202,18 @@ while conversion lt 8
 end
 
 * a figure with nothing behind it must not pass
-let figures = vector(5)
-let figures[0] = 1000 * settle_worst
-let figures[1] = 1000 * copy_end_worst
-let figures[2] = 1000 * source_worst
-let figures[3] = 1000 * join_worst
-let figures[4] = threshold_worst
-let index = 0
-while index lt 5
-  if counts[index] eq 0
-    let figures[index] = 1e6
-  end
-  let index = index + 1
+let error_mv = 1000 * settle_worst
+let copy_end_mv = 1000 * copy_end_worst
+if counts[0] eq 0
+  let error_mv = 1e6
 end
-let error_mv = figures[0]
-let copy_end_mv = figures[1]
-let source_shift_mv = figures[2]
-let join_mv = figures[3]
-let threshold_error_lsb = figures[4]
+if counts[1] eq 0
+  let copy_end_mv = 1e6
+end
 echo "error_mv = $&error_mv"
 echo "copy_end_mv = $&copy_end_mv"
-echo "source_shift_mv = $&source_shift_mv"
-echo "join_mv = $&join_mv"
-echo "threshold_error_lsb = $&threshold_error_lsb"
 echo "worst settling: $settle_where"
 echo "worst copy end: $copy_end_where"
-echo "worst source shift: $source_where"
-echo "worst join: $join_where"
-echo "worst threshold: $threshold_where"
-
-* quarter points at the end of the step-1 share, first conversion after power-up and the next
-let conversion = 0
-while conversion lt 2
-  let t_share = starts[conversion] + tclk / 2 - 1n
-  let quarter_top = 1e3
-  meas tran quarter_top find v(top2) at=$&t_share
-  let quarter_bot = -1e3
-  meas tran quarter_bot find v(bot2) at=$&t_share
-  let quarter_th1 = 1e3
-  meas tran quarter_th1 find v(th1) at=$&t_share
-  let quarter_th2 = 1e3
-  meas tran quarter_th2 find v(th2) at=$&t_share
-  let quarter_mid = 1e3
-  meas tran quarter_mid find v(top1) at=$&t_share
-  let quarter = vector(3)
-  let quarter[0] = abs(quarter_th1 - (3 * quarter_top + quarter_bot) / 4)
-  let quarter[1] = abs(quarter_th2 - (quarter_top + 3 * quarter_bot) / 4)
-  let quarter[2] = abs(quarter_mid - (quarter_top + quarter_bot) / 2)
-  let quarter_mv = 1000 * vecmax(quarter)
-  if conversion eq 0
-    echo "quarter_first_mv = $&quarter_mv"
-  else
-    echo "quarter_steady_mv = $&quarter_mv"
-  end
-  let conversion = conversion + 1
-end
-
-* break to make at 1.0 V on the switch gates, first conversion, in clocks after its sampling edge
-set breaks = ( d_rst d_c3_share d_pa_top1 d_t1_bot1 d_es_rest d_pa_ref )
-set makes = ( d_c3_share d_cmp_clk d_c3_short d_mid_short d_es_bot2 d_c3_short )
-compose gap_clocks values 0 0.5 1.5 2 3 7.5
-let gaps = 0 * vector(6)
-let index = 0
-while index lt 6
-  let item = index + 1
-  let t_from = first + gap_clocks[index] * tclk - 2n
-  let t_break = 0
-  meas tran t_break when v($breaks[$&item])=1.0 fall=1 from=$&t_from
-  let t_make = -1
-  meas tran t_make when v($makes[$&item])=1.0 rise=1 from=$&t_from
-  let gaps[index] = t_make - t_break
-  let index = index + 1
-end
-let gap_min_ns = 1e9 * vecmin(gaps)
-echo "gap_min_ns = $&gap_min_ns"
 
 * the recycled nodes for the datasheet's settling plot
 set wr_singlescale

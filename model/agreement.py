@@ -29,6 +29,9 @@ FIGURE = re.compile(r"^\s*(code_a|code_b)\s*=\s*(\S+)\s*$")
 # adc_dc ties every trim word to code 32
 ADC_DC_WORDS = (32, 32, 32)
 
+# block simulations at once in the first post script of a corner
+BLOCK_WORKERS = 3
+
 
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
 GROUP_PARAMETER = re.compile(r"^\s*\.param\s+dc_group\s*=\s*\S+\s*$", re.IGNORECASE)
@@ -79,7 +82,9 @@ def corner_parameters(folder, header, netlist, vdd, vddd, celsius, seed, shared)
     with open(shared / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not kept.exists():
-            _, parameter_file, *_ = prepare(folder, header, netlist, vdd, vddd, celsius, seed)
+            # the other dc_groups of the corner wait on this lock with their cores idle
+            _, parameter_file, *_ = prepare(folder, header, netlist, vdd, vddd, celsius, seed,
+                                            workers=BLOCK_WORKERS)
             shutil.copyfile(parameter_file, shared / f"{key}.part")
             os.replace(shared / f"{key}.part", kept)
             (Path(folder) / "parameters_from.txt").write_text(

@@ -79,6 +79,22 @@ def deck_head(title, header, netlist, celsius):
             + f"\n.temp {celsius}\n.include {netlist}\n")
 
 
+BALANCE_REFERENCE = re.compile(r"^vref(\d+) ref\1 0 dc \S+$", re.MULTILINE)
+
+
+def balance_deck(folder, deck, comparators=3):
+    """A copy of the device deck in which every reference follows the one source vbalance."""
+    text, count = BALANCE_REFERENCE.subn(r"evref\1 ref\1 0 balance 0 1", Path(deck).read_text())
+    if count < comparators:
+        raise BlockError(f"{deck} holds {count} references for {comparators} comparators")
+    text, count = re.subn(r"^\.end$", "vbalance balance 0 dc 0.6\n.end", text, flags=re.MULTILINE)
+    if count != 1:
+        raise BlockError(f"{deck} has no single .end line")
+    path = Path(folder) / "balance.sp"
+    path.write_text(text)
+    return path
+
+
 def balance_tables(folder, deck, vdd, vddd, celsius, comparators=3):
     """Offset of every trim code at each level from a DC balance, clock low.
 
@@ -86,37 +102,44 @@ def balance_tables(folder, deck, vdd, vddd, celsius, comparators=3):
     and o2 are the currents that the latch integrates. Each reference is swept
     at trim code 32, and every other code follows by adding the trim slices'
     currents, which each flow into d1 or into vdda from a long current source.
+    The comparators share only ideal sources and the held input in DC, so one
+    sweep of all the references together gives every comparator its own.
     """
-    session = Session(deck, folder, Path(folder) / f"balance_{celsius:g}.log")
+    numbers = range(1, comparators + 1)
+    session = Session(balance_deck(folder, deck, comparators), folder,
+                      Path(folder) / f"balance_{celsius:g}.log")
     try:
         lines = [f"option temp={celsius}", "alter vtrimgate dc=0", f"alter vrefgate dc={vdd}"]
-        for k in range(1, comparators + 1):
+        for k in numbers:
             lines.append(f"alter enoise{k} gain=0")
             lines += [f"alter vt{k}b{b} dc={vddd if b == 5 else 0}" for b in range(6)]
+        lines.append("save " + " ".join(f"@n.xcmp{k}.xmn{m}.nsg13_hv_nmos[ids]"
+                                        for k in numbers for m in (5, 6)))
         session.command(*lines)
         tables = {}
         for l, level in enumerate(LEVELS):
-            session.command(f"alter vlevel dc={level}",
-                            *[f"alter vref{k} dc={level}" for k in range(1, comparators + 1)])
-            for k in range(1, comparators + 1):
-                name = f"balance_{celsius:g}_{l}_{k}.txt"
-                session.command(
-                    f"save @n.xcmp{k}.xmn5.nsg13_hv_nmos[ids] @n.xcmp{k}.xmn6.nsg13_hv_nmos[ids]",
-                    f"dc vref{k} {level - SWEEP_HALF_WIDTH} {level + SWEEP_HALF_WIDTH} {SWEEP_STEP}",
-                    f"let di = @n.xcmp{k}.xmn5.nsg13_hv_nmos[ids] - @n.xcmp{k}.xmn6.nsg13_hv_nmos[ids]",
-                    f"wrdata {name} di", "destroy all")
-                path = Path(folder) / name
+            names = {k: f"balance_{celsius:g}_{l}_{k}.txt" for k in numbers}
+            commands = [f"alter vlevel dc={level}", f"alter vbalance dc={level}",
+                        f"dc vbalance {level - SWEEP_HALF_WIDTH} {level + SWEEP_HALF_WIDTH} {SWEEP_STEP}"]
+            for k in numbers:
+                commands += [f"let di{k} = @n.xcmp{k}.xmn5.nsg13_hv_nmos[ids]"
+                             f" - @n.xcmp{k}.xmn6.nsg13_hv_nmos[ids]",
+                             f"wrdata {names[k]} di{k}"]
+            session.command(*commands, "destroy all")
+
+            currents = [f"@n.xcmp{k}.xmd{b}.nsg13_hv_nmos[ids]" for k in numbers for b in range(7)]
+            found = session.values("op", *[f"print {name}" for name in currents])
+            for k in numbers:
+                path = Path(folder) / names[k]
                 if not path.exists():
-                    raise BlockError(f"the balance sweep wrote no {name}")
+                    raise BlockError(f"the balance sweep wrote no {names[k]}")
                 data = np.loadtxt(path, ndmin=2)
                 if data.shape[1] != 2 or len(data) < 10:
-                    raise BlockError(f"{name} is not one swept column")
+                    raise BlockError(f"{names[k]} is not one swept column")
 
                 # inp - inn rises as the reference falls
                 difference = data[::-1, 1]
                 sweep = level - data[::-1, 0]
-                found = session.values("op", *[f"print @n.xcmp{k}.xmd{b}.nsg13_hv_nmos[ids]"
-                                               for b in range(7)])
                 slices = [found.get(f"@n.xcmp{k}.xmd{b}.nsg13_hv_nmos[ids]") for b in range(7)]
                 if None in slices:
                     raise BlockError(f"comparator {k}: the operating point printed no slice current")

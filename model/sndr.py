@@ -2,6 +2,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -51,13 +52,8 @@ def sndr_db(codes, cycles=CYCLES):
     return 10 * math.log10(signal / rest)
 
 
-def comparator_parameters(folder, header, netlist, vdd, vddd, celsius, seed):
-    """The comparators' offset tables and noise as model parameters, with the tables and latch moves."""
+def comparator_values(tables, noise_trim, noise_corner):
     values = {}
-    tables, moves = blocks.comparator_tables(folder, header, netlist, vdd, vddd, celsius, seed)
-    noise_trim = blocks.comparator_noise(folder, header, netlist, blocks.TRIM_CELSIUS, "trim")
-    noise_corner = (noise_trim if celsius == blocks.TRIM_CELSIUS
-                    else blocks.comparator_noise(folder, header, netlist, celsius, "corner"))
     for name in blocks.COMPARATORS:
         values[f"{name}.noise_trim"] = noise_trim
         values[f"{name}.noise_corner"] = noise_corner
@@ -65,19 +61,44 @@ def comparator_parameters(folder, header, netlist, vdd, vddd, celsius, seed):
             for code in range(64):
                 values[f"{name}.offset_trim.{level}.{code}"] = tables[(name, 0, level)][code]
                 values[f"{name}.offset_corner.{level}.{code}"] = tables[(name, 1, level)][code]
-    return values, tables, moves
+    return values
 
 
-def parameters(folder, header, netlist, vdd, vddd, celsius, seed):
-    """Run the block simulations and return the model's parameters by name."""
+def comparator_parameters(folder, header, netlist, vdd, vddd, celsius, seed):
+    """The comparators' offset tables and noise as model parameters, with the tables and latch moves."""
+    tables, moves = blocks.comparator_tables(folder, header, netlist, vdd, vddd, celsius, seed)
+    noise_trim = blocks.comparator_noise(folder, header, netlist, blocks.TRIM_CELSIUS, "trim")
+    noise_corner = (noise_trim if celsius == blocks.TRIM_CELSIUS
+                    else blocks.comparator_noise(folder, header, netlist, celsius, "corner"))
+    return comparator_values(tables, noise_trim, noise_corner), tables, moves
+
+
+def parameters(folder, header, netlist, vdd, vddd, celsius, seed, workers=1):
+    """Run the block simulations and return the model's parameters by name.
+
+    The decks are independent and write files of their own names, so up to workers of them
+    run side by side; with one they run in the order below.
+    """
+    with ThreadPoolExecutor(workers) as pool:
+        tables_job = pool.submit(blocks.comparator_tables, folder, header, netlist, vdd, vddd,
+                                 celsius, seed)
+        noise_trim_job = pool.submit(blocks.comparator_noise, folder, header, netlist,
+                                     blocks.TRIM_CELSIUS, "trim")
+        noise_corner_job = (None if celsius == blocks.TRIM_CELSIUS
+                            else pool.submit(blocks.comparator_noise, folder, header, netlist,
+                                             celsius, "corner"))
+        offsets_job = pool.submit(blocks.buffer_offsets, folder, header, netlist, vdd, celsius)
+        share_job = pool.submit(blocks.share_parameters, folder, header, netlist, celsius)
+        pedestal_job = pool.submit(blocks.sampler_pedestal, folder, header, netlist, celsius)
+        coupling_job = pool.submit(blocks.hold_coupling, folder, header, netlist, vdd, celsius)
+
+    tables, moves = tables_job.result()
+    noise_trim = noise_trim_job.result()
+    noise_corner = noise_trim if noise_corner_job is None else noise_corner_job.result()
     values = {"trim_celsius": blocks.TRIM_CELSIUS, "corner_celsius": celsius}
+    values.update(comparator_values(tables, noise_trim, noise_corner))
 
-    comparators, tables, moves = comparator_parameters(folder, header, netlist, vdd, vddd,
-                                                       celsius, seed)
-    values.update(comparators)
-
-    offsets = blocks.buffer_offsets(folder, header, netlist, vdd, celsius)
-    for name, (low, middle, high) in offsets.items():
+    for name, (low, middle, high) in offsets_job.result().items():
         values[f"{name}.offset_low"] = low
         values[f"{name}.offset_middle"] = middle
         values[f"{name}.offset_high"] = high
@@ -85,7 +106,7 @@ def parameters(folder, header, netlist, vdd, vddd, celsius, seed):
         values[f"{name}.copy_end"] = 0.0
     values["buf_end.join"] = 0.0
 
-    share = blocks.share_parameters(folder, header, netlist, celsius)
+    share = share_job.result()
     values.update({
         "dac.vref1": VREF1,
         "dac.vref2": VREF2,
@@ -99,11 +120,11 @@ def parameters(folder, header, netlist, vdd, vddd, celsius, seed):
         "dac.mid_split": share["mid_split"],
     })
 
-    low, middle, high = blocks.sampler_pedestal(folder, header, netlist, celsius)
+    low, middle, high = pedestal_job.result()
     values.update({"sampler.pedestal_low": low, "sampler.pedestal_middle": middle,
                    "sampler.pedestal_high": high,
                    "sampler.ktc_sigma": blocks.ktc_sigma(celsius)})
-    for node, couple in blocks.hold_coupling(folder, header, netlist, vdd, celsius).items():
+    for node, couple in coupling_job.result().items():
         values[f"sampler.couple_{node}"] = couple
     return values, tables, moves, share
 
@@ -114,10 +135,11 @@ def write_parameters(path, values):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def prepare(folder, header, netlist, vdd, vddd, celsius, seed):
+def prepare(folder, header, netlist, vdd, vddd, celsius, seed, workers=1):
     """Block simulations, parameter file and model build for one corner and sample."""
     spiceinit(folder)
-    values, tables, moves, share = parameters(folder, header, netlist, vdd, vddd, celsius, seed)
+    values, tables, moves, share = parameters(folder, header, netlist, vdd, vddd, celsius, seed,
+                                              workers)
     parameter_file = folder / "model_parameters.txt"
     write_parameters(parameter_file, values)
     binary = built()

@@ -210,7 +210,7 @@ def test_corner_parameters_run_the_block_simulations_once(tmp_path, monkeypatch)
     from model import agreement
     runs = []
 
-    def fake_prepare(folder, *args):
+    def fake_prepare(folder, *args, workers=1):
         runs.append(folder)
         path = Path(folder) / "model_parameters.txt"
         path.write_text(f"# from {folder}\n")
@@ -231,3 +231,28 @@ def test_corner_parameters_run_the_block_simulations_once(tmp_path, monkeypatch)
     assert runs == [tmp_path / "a"]
     assert files[1].read_text() == files[0].read_text() == f"# from {tmp_path / 'a'}\n"
     assert "earlier dc_group" in (tmp_path / "b" / "parameters_from.txt").read_text()
+
+
+def test_block_simulations_side_by_side_give_the_same_parameters(monkeypatch):
+    from model import sndr
+
+    def tables(*args):
+        found = {(name, t, l): [1e-4 * (code + 10 * l + 100 * t) for code in range(64)]
+                 for name in blocks.COMPARATORS for t in range(2) for l in range(3)}
+        return found, {(name, t): 1e-5 * t for name in blocks.COMPARATORS for t in range(2)}
+
+    monkeypatch.setattr(blocks, "comparator_tables", tables)
+    monkeypatch.setattr(blocks, "comparator_noise", lambda *args: 2e-4 if args[-1] == "trim" else 3e-4)
+    monkeypatch.setattr(blocks, "buffer_offsets",
+                        lambda *args: {name: (1e-4, 2e-4, 3e-4) for name in blocks.BUFFERS})
+    share = {"share_ratio": 0.49, "mid_weight": 0.51, "upper_shift": 1e-3, "lower_shift": -1e-3,
+             "mid_shift": 2e-4, "mid_split": 3e-4}
+    monkeypatch.setattr(blocks, "share_parameters", lambda *args: share)
+    monkeypatch.setattr(blocks, "sampler_pedestal", lambda *args: (4e-4, 5e-4, 6e-4))
+    monkeypatch.setattr(blocks, "hold_coupling",
+                        lambda *args: {node: 1e-3 for node in blocks.COUPLED_NODES})
+
+    serial = sndr.parameters("folder", "header", "netlist", 3.0, 1.08, 105.0, 0)
+    side_by_side = sndr.parameters("folder", "header", "netlist", 3.0, 1.08, 105.0, 0, workers=3)
+    assert list(serial[0].items()) == list(side_by_side[0].items())
+    assert serial[0]["cmp_th1.noise_corner"] == 3e-4

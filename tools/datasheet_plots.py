@@ -59,11 +59,8 @@ def settling(run, deck, out):
     if not found:
         raise PlotError(f"{folder}/run.log: no worst settling line")
     node, conversion, step = found.group(1), int(found.group(2)), int(found.group(3))
-    if conversion < 4:
-        raise PlotError("the worst settling lies in a conversion without stretched holds")
-
     p = deck_params(deck)
-    t_start = p["settle_start"] + (conversion - 4) * p["period"]
+    t_start = p["first"] + conversion * p["period"]
     t_share = t_start + (2 * step - 2) * p["tclk"] + (step - 1) * p["stretch"]
     t_recycle = t_share + p["tclk"]
     t_copy_end = t_recycle + p["tclk"] + p["stretch"]

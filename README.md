@@ -202,7 +202,8 @@ run only by hand (`signoff sim crossings/rutsar-crossings.toml BENCH --corner tt
 | adc_sine | whole circuit, eight conversions of a full-scale sine from power-up | code_error_lsb, power_mw | conversion_tt, power; CI, `make sim`, `make power-table` |
 | trim_mode | whole circuit in trim mode, trim words two codes either side of the nominal flip point | trim_span | trim_mode_decisions; CI |
 | cosim_probe | the controller in d_cosim through sg13g2_buf_2 and a dac_driver, bit order and echo | count_errors, echo_errors, driver_errors | cosim_bit_order; CI |
-| dac_settle | whole circuit on code paths that recycle every code at steps 1 to 3, with the recycle under test stretched for its final value | error_mv, copy_end_mv, source_shift_mv, join_mv, threshold_error_lsb, quarter_first_mv, quarter_steady_mv, gap_min_ns | reference_settling, threshold_accuracy; CI |
+| dac_settle | whole circuit on four code paths that recycle every code at steps 1 to 3, each hold half after a recycle stretched to 100 ns for its final value | error_mv, copy_end_mv | reference_settling; CI |
+| dac_thresholds | the same four code paths at 20 MHz | threshold_error_lsb, copy_end_mv, source_shift_mv, join_mv, quarter_first_mv, quarter_steady_mv, gap_min_ns | threshold_accuracy; CI |
 | dac_share | the step-1 share on dac_core alone, buffer and comparator inputs as loads | upper_error_mv, lower_error_mv, mid_error_mv, mid_split_mv, quarter_error_mv | quarter_points (dac_core.toml); CI, crossings |
 | comparator_trim | trim procedure on three comparators, 20 mismatch samples, then the residual from -40 to 105 C at 0.2, 0.6 and 1.0 V | noise_sigma_mv, trim_word_N, offset_untrimmed_mv, offset_trimmed_mv, largest_trim_steps, largest_trim_residual_mv | comparator_offset, comparator_offset_untrimmed; CI |
 | comparator_noise | .noise of one comparator at its latch nodes, integrated over the decision time (an estimate) | t_int_ns, top_mhz, gain, density_nv, noise_mv | comparator_noise; CI |

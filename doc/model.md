@@ -92,9 +92,10 @@ with the corner's models, supplies and temperature and the sample's mismatch see
 | c_k of each DAC node | the opened sample_switch on dac_core with every switch open and 30 fF of comparator gates, each node stepped by 0.2 V in turn; cth3's plates, which no pin reaches, are left out |
 
 **Comparator balance.** With the clock low the clamp devices carry nothing, so the cascode
-currents into o1 and o2 are what the latch integrates once the clock rises. Each reference is
-swept over 60 mV in 1 mV steps at trim code 32, and the offset is the input difference at
-which the two currents are equal. Each trim slice is a long current source that sends its
+currents into o1 and o2 are what the latch integrates once the clock rises. The three
+references are swept together over 60 mV in 1 mV steps at trim code 32, which gives each
+comparator its own sweep because in DC they share only ideal sources and the held input, and the
+offset is the input difference at which the two currents are equal. Each trim slice is a long current source that sends its
 current into d1 or into VDDA, so every other code follows from the slice currents of one
 operating point. The balance leaves the latch's own mismatch out, which moved the offset by up
 to 0.9 mV against the transient in the comparison below while the trim steps agreed, so each
