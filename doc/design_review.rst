@@ -234,17 +234,20 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
    * - B11
      - dac_settle's final value came from a second pass that did not keep the charge history.
      - serious
-     - The same four code paths are converted again in the same run with every hold half
-       stretched to 100 ns.
-     - ``dac_settle`` ``error_mv``: 5.09 / 12.74 / 6.69 / 5.14 mV at tt / ss_hot / ss_cold /
-       ff_cold from those holds (sign-off run of a clean clone of dc53fdb, 2026-12-26).
+     - The four code paths are converted with every hold half after a recycle stretched to
+       100 ns, so each node's final value comes from its own conversion; dac_thresholds converts
+       them at 20 MHz.
+     - ``dac_settle`` ``error_mv``: 5.06 / 12.94 / 6.71 / 5.15 mV at tt / ss_hot / ss_cold /
+       ff_cold from those holds (sign-off run of a clean clone of 8bc7171, 2026-12-26).
    * - B12
      - CI took 60 minutes.
      - minor
      - 5 ns largest step, 1 us reset wait; adc_dc and adc_sine at trtol 3; block simulations
-       once a corner.
-     - The README's CPU table: 138 minutes in the sign-off run of a clean clone of ea0bb50
-       (2026-12-26), over CI's 7200 s (doc/failures/ci-time.md); listed in signoff/pending.
+       once a corner, three at a time; dac_settle split in two runs; one balance sweep for the
+       three comparators; one run more than the cores.
+     - The README's CPU table: 105 minutes in the sign-off run of a clean clone of 8bc7171
+       (2026-12-26), under CI's 7200 s (doc/failures/ci-time.md); over 45 minutes, listed in
+       signoff/pending.
    * - B13
      - Offset sigma was 0.733 mV over 100 samples, 0.659 mV over samples 1 to 20.
      - serious

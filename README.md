@@ -45,7 +45,10 @@ dc53fdb on 2026-12-26. Its whole-circuit decks hold the dac_core extracted from 
 the other blocks are schematic netlists. The rows dc_codes and model_agreement come from the
 same in a clean clone of ea0bb50 (2026-12-26), where adc_dc runs at trtol 3 at 20 MHz (CPU
 time, below); that run gave every other figure of this table again, the sndr figures within
-0.02 dB.
+0.02 dB. The row reference_settling comes from the same in a clean clone of 8bc7171
+(2026-12-26), where dac_settle converts its stretched code paths in a run of its own and
+dac_thresholds the same paths at 20 MHz; that run gave every other figure of this table as the
+run of ea0bb50 did.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -60,10 +63,10 @@ time, below); that run gave every other figure of this table again, the sndr fig
 | comparator_offset_untrimmed | reported | sigma 1.96 / 1.14 / 1.64 mV (comparators 1 / 2 / 3, 20 samples) | tt | sign-off run |
 | buffer_offset | sigma at most 0.7 mV | 0.493 mV at 0.2, 0.6 and 1.0 V, met | tt, 20 samples | sign-off run, schematic |
 | buffer_phase_margin (buffer_ac) | at least 55 deg | 70.5 / 74.0 / 72.8 / 65.9 deg, met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| reference_settling (dac_settle) | at most 0.5 mV at 20 ns | 5.09 / 12.74 / 6.69 / 5.14 mV, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run, extracted dac_core, final value from stretched holds of the same run |
+| reference_settling (dac_settle) | at most 0.5 mV at 20 ns | 5.06 / 12.94 / 6.71 / 5.15 mV, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run of 8bc7171, extracted dac_core, final value from stretched holds of the same conversion |
 | logic_bench, logic_reset (ctrl_bench) | 0 | 0 failures, 0 unknown bits, met | no corner | sign-off run |
 | logic_slack_slow, logic_slack_fast, logic_routed (ctrl_flow) | at least 0 ns, 0 violations | 0.373 ns, 0.128 ns, 0 violations, met | slow and fast Liberty | sign-off run |
-| threshold_accuracy (own row, dac_settle) | at most 0.5 LSB | 1.92 / 1.76 / 1.66 / 2.27 LSB, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| threshold_accuracy (own row, dac_thresholds) | at most 0.5 LSB | 1.92 / 1.76 / 1.66 / 2.27 LSB, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 | trim_mode_decisions (own row) | at least 1 | 1, met | tt | sign-off run, transistors |
 | cosim_bit_order (own row) | 0 errors | 0, met | tt | sign-off run |
 | model_trim_offset (own row, model_trim) | at most 1.5 mV | 0.17 / 0.20 / 0.17 / 0.15 mV, met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model |
@@ -74,9 +77,9 @@ time, below); that run gave every other figure of this table again, the sndr fig
 | buffer_offset_th1, _th2, _mid, _end (own rows, buffer_offset_top) | sigma at most 0.7 mV | buf_th1 0.66 / 0.69 / 0.62 / 0.63, buf_th2 0.56 / 0.59 / 0.53 / 0.54, buf_mid 0.63 / 0.64 / 0.60 / 0.61, buf_end 0.54 / 0.57 / 0.51 / 0.52 mV, met | tt / ss_hot / ss_cold / ff_cold, 20 samples | sign-off run, schematic |
 | switch_skew (own row, ctrl_flow) | at most 0.5 ns | 0.27 ns, met | slow and fast Liberty | sign-off run |
 | quarter_points (signoff/dac_core.toml, dac_share) | at most 1.18 mV | 0.58 to 0.83 mV, met | four corners | sign-off run of dac_core.toml, dac_core extracted alone |
-| copy end, source shift and join (dac_settle) | 0.1 / 0.1 / 0.4 mV (budget) | copy end 1.43 / 1.99 / 1.24 / 2.18 mV, worst source shift 4.61 / 3.48 / 3.24 / 3.62 mV, join 4.61 / 3.00 / 3.24 / 3.57 mV | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| quarter points after the step-1 share (dac_settle) | | 4.76 / 4.14 / 3.46 / 4.36 mV first conversion, 4.06 / 4.01 / 3.36 / 4.25 mV in steady state | tt / ss_hot / ss_cold / ff_cold | sign-off run |
-| smallest break-to-make gap (dac_settle) | at least 1 ns (plan) | 2.31 / 3.46 / 1.98 / 1.56 ns | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| copy end, source shift and join (dac_thresholds, copy end also dac_settle) | 0.1 / 0.1 / 0.4 mV (budget) | copy end 1.43 / 1.99 / 1.24 / 2.18 mV, worst source shift 4.61 / 3.48 / 3.24 / 3.62 mV, join 4.61 / 3.00 / 3.24 / 3.57 mV | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| quarter points after the step-1 share (dac_thresholds) | | 4.76 / 4.14 / 3.46 / 4.36 mV first conversion, 4.06 / 4.01 / 3.36 / 4.25 mV in steady state | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| smallest break-to-make gap (dac_thresholds) | at least 1 ns (plan) | 2.31 / 3.46 / 1.98 / 1.56 ns | tt / ss_hot / ss_cold / ff_cold | sign-off run |
 
 The five planted faults of the two configurations, each a patch in tests/cases/ applied to a copy
 (dac_core_unmatched_wire on quarter_points, dac_driver_short_delay on switch_guard,
@@ -104,7 +107,7 @@ same deck by hand with the header that signoff writes for each other corner, bui
 2026-12-26).
 
 With the extracted dac_core the whole circuit keeps every code of adc_sine within 0.78 LSB at tt.
-The threshold nodes are still 1.7 to 2.3 LSB off at compare time over dac_settle's code paths.
+The threshold nodes are still 1.7 to 2.3 LSB off at compare time over dac_thresholds' code paths.
 buf_end's join moves a holder 3.0 to 4.6 mV at step 2, and the model puts most of the lost SNDR on
 it (doc/model.md). A narrower pair for buf_end and a cascode on
 every buffer's pair were tried and not adopted (doc/failures/buffer-end-narrow-pair.md,
@@ -147,7 +150,7 @@ run is named.
 | switch charge left on a node at each copy end | 0.1 mV | 1.43 / 1.99 / 1.24 / 2.18 mV |
 | comparator kickback on vin_hold, other comparators driven hard | 0.3 mV | -0.04 / -0.12 / 0.01 / 0.00 mV (comparator_kick, signoff sim) |
 | buf_end joining its holder | 0.4 mV | 4.61 / 3.00 / 3.24 / 3.57 mV |
-| settling of each copy 20 ns after its recycle edge | 0.25 mV (row 0.5) | 5.09 / 12.74 / 6.69 / 5.14 mV |
+| settling of each copy 20 ns after its recycle edge | 0.25 mV (row 0.5) | 5.06 / 12.94 / 6.71 / 5.15 mV |
 | buffer offset, sigma | 0.5 mV (row 0.7) | 0.493 mV (tt, samples 1 to 20); 0.545 / 0.567 / 0.522 / 0.527 mV over samples 1 to 100, by hand (doc/failures/buffer-offset-sigma.md) |
 | comparator offset after trim | 0.75 mV (row 1.5) | 0.525 mV worst of 20 samples (tt, -40 to 105 C) |
 | comparator noise, rms | 0.5 mV with kT/C | 0.23 / 0.28 / 0.19 / 0.19 mV, an estimate from .noise |
@@ -172,7 +175,7 @@ Two commands set everything up on a fresh machine and run it:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the netlists and the cosimulated controller, then runs the main bench (`adc_sine`, eight conversions of a full-scale sine from power-up) at the typical corner |
-| `make test` | builds everything, runs the unit tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make test` | builds everything, runs the unit tests, then `signoff run` on each configuration in signoff/, with one run more at a time than the machine has cores, and prints signoff/pending |
 
 `bash .ci/run` installs what the tests need and calls `make test`; CI runs exactly that.
 
@@ -247,51 +250,52 @@ on the model with parameters from that run's own block simulations and prints ag
 
 ## CPU time
 
-Wall time of each run in the sign-off run of a clean clone of ea0bb50 (`.ci/run`, 2026-12-26)
-on this machine, eight cores with eight runs at a time. Eight ngspice runs at once each take
-about 1.65 times as long as one alone (six copies of a trim device deck beside two other runs,
-48 s against 29 s), so the eight cores give about five cores' work.
+Wall time of each run in the sign-off run of a clean clone of 8bc7171 (`.ci/run`, 2026-12-26)
+on this machine, eight cores with nine runs at a time (`make test` gives signoff one run more
+than the machine has cores). Eight ngspice runs at once each take about 1.65 times as long as
+one alone (six copies of a trim device deck beside two other runs, 48 s against 29 s), so the
+eight cores give about five cores' work, and the same deck can take a third longer from one
+hour to the next.
 
 | Bench | Runs | Minutes a run | Limit (`minutes`, doubled by `patience = 2`) |
 |---|---|---|---|
-| adc_dc | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 1.3 (a timestep stop) to 8.7 | 20 |
-| adc_dc's post, the model's agreement | 32 (20 MHz runs) | 1.4 to 2.8, the first of each corner running the block simulations and the others waiting for it | with its run |
-| adc_sine | 1 | 25.8 | 30 |
-| adc_sndr | 80 (20 samples at 4 corners) | 1.1 to 3.4 | 4 |
-| trim_mode | 1 | 11.3 | 15 |
-| dac_settle | 4 | 35.8 to 44.7 | 40 |
-| comparator_trim | 20 (tt samples) | 5.7 to 7.8 | 8 |
-| model_trim | 4 | 0.5 to 1.1 | 4 |
-| ctrl_flow | 1 | 3.3 | 10 |
-| ctrl_bench | 1 | 0.3 | 3 |
+| adc_dc | 40 (8 groups at 4 corners, 8 more at 40 MHz) | 1.3 (a timestep stop) to 10.0 | 20 |
+| adc_dc's post, the model's agreement | 32 (20 MHz runs) | 0 to 1.7, the first of each corner running the block simulations three at a time and the others waiting for it | with its run |
+| adc_sine | 1 | 26.8 | 30 |
+| adc_sndr | 80 (20 samples at 4 corners) | 1.0 to 2.6 | 4 |
+| trim_mode | 1 | 14.8 | 15 |
+| dac_settle | 4 | 25.3 to 29.3 | 30 |
+| dac_thresholds | 4 | 24.4 to 29.2 | 30 |
+| comparator_trim | 20 (tt samples) | 6.7 to 7.9 | 8 |
+| model_trim | 4 | 0.6 to 1.1 | 4 |
+| ctrl_flow | 1 | 3.2 | 10 |
+| ctrl_bench | 1 | 0.5 | 3 |
 | comparator_noise | 4 | under 0.1 | 2 |
 | buffer_offset | 60 (20 samples at 3 inputs) | under 0.1 | 2 |
 | buffer_offset_top | 80 (20 samples at 4 corners) | 0.1 | 3 |
-| buffer_ac, dac_driver, sample_switch | 4 each | 0.4 to 1.3 | 3 |
+| buffer_ac, dac_driver, sample_switch | 4 each | 0.4 to 1.1 | 3 |
 | cosim_probe | 1 | 1.1 | 3 |
 
-The runs add up to about 910 CPU minutes, and the whole of `.ci/run` took 138 minutes (8285 s).
-signoff starts the runs in the order of the rows, so dac_settle's four start last, at 88
-minutes, and set the end. That is over the 45 minutes asked of CI (the specification aims at
-30) and over the 7200 s in which CI stopped the landing after dc53fdb, whose `.ci/run` took 167
-minutes here; it is listed in signoff/pending. The same decks ran 1.6 to 3 times as long on
-2026-12-26 as in the sign-off run of a31a33b on 2026-12-25 (89 minutes in all).
+The runs add up to about 890 CPU minutes, and the whole of `.ci/run` took 105 minutes (6328 s),
+of which the rows took 101 and the planted faults 3. signoff starts the runs in the order of the
+rows, so the reference DAC benches start last, at 70 minutes, and set the end. That is over the
+45 minutes asked of CI (the specification aims at 30) and is listed in signoff/pending.
 
-What was cut since dc53fdb (doc/failures/ci-time.md):
+What cut the time (doc/failures/ci-time.md):
 
-- adc_dc's post runs the model's block simulations once a corner, and the other dc_groups of
-  the corner read its parameter file. The eight runs of a corner end within a minute of each
-  other, so seven posts wait on the first one, and the saving is mostly in CPU, not in time.
-- The model's comparator balance sweeps step 1 mV in place of 0.25 mV.
+- dac_settle's 20 MHz conversions and its stretched conversions are two runs, dac_thresholds and
+  dac_settle, that run side by side at the end, each from power-up.
+- adc_dc's post runs the model's block simulations once a corner, three decks at a time, and the
+  other dc_groups of the corner read its parameter file.
+- The model's comparator balance sweeps the three references together, in 1 mV steps.
 - ngspice cuts trtol from 7 to 1 for the whole circuit when a deck holds the d_cosim controller
   and its bridges. adc_dc at 20 MHz and adc_sine run at trtol 3 (`set xtrtol=3`): at tt,
   dc_group 6, every dac node stayed within 0.29 mV of trtol 1 at each compare with the same
   codes, in a fifth less time (hand runs, 2026-12-26). The 40 MHz runs keep trtol 1, where trtol
-  3 moved a node by 1.0 mV and a code by one. In the sign-off run, trtol 3 moved one code of the
-  32 (ss_hot dc_group 8, 254 to 253) and let tt dc_group 5 run through.
+  3 moved a node by 1.0 mV and a code by one.
 - adc_dc's transient ends 5 ns after the second code is read, 17.5 clocks after the reset.
 
-dac_settle keeps trtol 1 and reltol 1e-4: at tt, error_mv was 5.09 / 5.23 / 5.37 / 5.76 mV at
-trtol 1 / 2 / 3 / 7 (hand runs, 2026-12-26), and with reltol 1e-3 join_mv moved from 4.15 to
-5.08 mV (signoff sim, build/runs/ds_base and ds_r3, 2026-12-25), too much against rows of
-0.5 mV. The model is built once by `make all` in place of once a run.
+dac_settle and dac_thresholds keep trtol 1 and reltol 1e-4: at tt, error_mv was 5.09 / 5.23 /
+5.37 / 5.76 mV at trtol 1 / 2 / 3 / 7 (hand runs, 2026-12-26), and with reltol 1e-3 join_mv
+moved from 4.15 to 5.08 mV (signoff sim, build/runs/ds_base and ds_r3, 2026-12-25), too much
+against rows of 0.5 mV. The model is built once by `make all` in place of once a run.

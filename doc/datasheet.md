@@ -77,8 +77,10 @@ a31a33b, after the sampling switch got its own gate driver, the trim switches th
 the model its hold coupling; a figure that S3 changed names S3. Run S4 is the same in a clean
 clone of dc53fdb on 2026-12-26, with the buffer's mirror, folding sinks and pair sized for its
 offset; a figure that S4 changed names S4. Run S5 is the same in a clean clone of ea0bb50 on
-2026-12-26, with adc_dc and adc_sine at trtol 3; a figure that S5 changed names S5. Limits in the
-second column are those of the specification and of the project's own rows.
+2026-12-26, with adc_dc and adc_sine at trtol 3; a figure that S5 changed names S5. Run S6 is the
+same in a clean clone of 8bc7171 on 2026-12-26, where dac_settle converts its four stretched
+code paths in a run of its own from power-up and dac_thresholds the same paths at 20 MHz; a
+figure that S6 changed names S6. Limits in the second column are those of the specification and of the project's own rows.
 
 | Parameter | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -100,7 +102,7 @@ second column are those of the specification and of the project's own rows.
 | Buffer offset of buf_th1, buf_th2, buf_mid and buf_end on the bias block, sigma of 20 samples at 0.6 V | at most 0.7 mV | 0.51 to 0.69 mV | four corners | schematic | S4 |
 | Buffer phase margin into the DAC and comparator load | at least 55 deg | 70.5 / 74.0 / 72.8 / 65.9 deg | tt / ss_hot / ss_cold / ff_cold | schematic | S4 |
 | Idle buffer phase margin | at least 45 deg | 57.1 / 58.4 / 63.6 / 53.3 deg with two open switches and an ideal input; in the top level it fails 45 deg at ff_cold | tt / ss_hot / ss_cold / ff_cold | schematic | S4 |
-| Recycled node error 20 ns after its recycle edge | at most 0.5 mV | 5.09 / 12.74 / 6.69 / 5.14 mV | tt / ss_hot / ss_cold / ff_cold | extracted | S4 |
+| Recycled node error 20 ns after its recycle edge | at most 0.5 mV | 5.06 / 12.94 / 6.71 / 5.15 mV | tt / ss_hot / ss_cold / ff_cold | extracted | S6 |
 | Threshold error at compare time | at most 0.5 LSB | 1.92 / 1.76 / 1.66 / 2.27 LSB | tt / ss_hot / ss_cold / ff_cold | extracted | S4 |
 | Quarter points after the step-1 share, dac_core alone | at most 1.18 mV | 0.58 to 0.83 mV | four corners | extracted | signoff run of signoff/dac_core.toml in S4 |
 | Sampling pedestal, 0.2 to 1.0 V | within 1.5 mV | +0.37 / +0.73 / +0.49 / +0.73 mV with 30 fF in place of the comparators and dac_core; with them on vin_hold it fails 1.5 mV at tt, ss_cold and ff_cold | tt / ss_hot / ss_cold / ff_cold | schematic | S3 |
