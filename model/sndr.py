@@ -52,8 +52,13 @@ def sndr_db(codes, cycles=CYCLES):
     return 10 * math.log10(signal / rest)
 
 
-def comparator_values(tables, noise_trim, noise_corner):
+def comparator_parameters(folder, header, netlist, vdd, vddd, celsius, seed):
+    """The comparators' offset tables and noise as model parameters, with the tables and latch moves."""
     values = {}
+    tables, moves = blocks.comparator_tables(folder, header, netlist, vdd, vddd, celsius, seed)
+    noise_trim = blocks.comparator_noise(folder, header, netlist, blocks.TRIM_CELSIUS, "trim")
+    noise_corner = (noise_trim if celsius == blocks.TRIM_CELSIUS
+                    else blocks.comparator_noise(folder, header, netlist, celsius, "corner"))
     for name in blocks.COMPARATORS:
         values[f"{name}.noise_trim"] = noise_trim
         values[f"{name}.noise_corner"] = noise_corner
@@ -61,16 +66,7 @@ def comparator_values(tables, noise_trim, noise_corner):
             for code in range(64):
                 values[f"{name}.offset_trim.{level}.{code}"] = tables[(name, 0, level)][code]
                 values[f"{name}.offset_corner.{level}.{code}"] = tables[(name, 1, level)][code]
-    return values
-
-
-def comparator_parameters(folder, header, netlist, vdd, vddd, celsius, seed):
-    """The comparators' offset tables and noise as model parameters, with the tables and latch moves."""
-    tables, moves = blocks.comparator_tables(folder, header, netlist, vdd, vddd, celsius, seed)
-    noise_trim = blocks.comparator_noise(folder, header, netlist, blocks.TRIM_CELSIUS, "trim")
-    noise_corner = (noise_trim if celsius == blocks.TRIM_CELSIUS
-                    else blocks.comparator_noise(folder, header, netlist, celsius, "corner"))
-    return comparator_values(tables, noise_trim, noise_corner), tables, moves
+    return values, tables, moves
 
 
 def parameters(folder, header, netlist, vdd, vddd, celsius, seed, workers=1):
@@ -80,23 +76,16 @@ def parameters(folder, header, netlist, vdd, vddd, celsius, seed, workers=1):
     run side by side; with one they run in the order below.
     """
     with ThreadPoolExecutor(workers) as pool:
-        tables_job = pool.submit(blocks.comparator_tables, folder, header, netlist, vdd, vddd,
-                                 celsius, seed)
-        noise_trim_job = pool.submit(blocks.comparator_noise, folder, header, netlist,
-                                     blocks.TRIM_CELSIUS, "trim")
-        noise_corner_job = (None if celsius == blocks.TRIM_CELSIUS
-                            else pool.submit(blocks.comparator_noise, folder, header, netlist,
-                                             celsius, "corner"))
+        comparators_job = pool.submit(comparator_parameters, folder, header, netlist, vdd, vddd,
+                                      celsius, seed)
         offsets_job = pool.submit(blocks.buffer_offsets, folder, header, netlist, vdd, celsius)
         share_job = pool.submit(blocks.share_parameters, folder, header, netlist, celsius)
         pedestal_job = pool.submit(blocks.sampler_pedestal, folder, header, netlist, celsius)
         coupling_job = pool.submit(blocks.hold_coupling, folder, header, netlist, vdd, celsius)
 
-    tables, moves = tables_job.result()
-    noise_trim = noise_trim_job.result()
-    noise_corner = noise_trim if noise_corner_job is None else noise_corner_job.result()
     values = {"trim_celsius": blocks.TRIM_CELSIUS, "corner_celsius": celsius}
-    values.update(comparator_values(tables, noise_trim, noise_corner))
+    comparators, tables, moves = comparators_job.result()
+    values.update(comparators)
 
     for name, (low, middle, high) in offsets_job.result().items():
         values[f"{name}.offset_low"] = low
