@@ -74,20 +74,20 @@ not been made yet says so.
      - The CI estimate counted only the whole-circuit runs.
      - serious
      - One conversion and one decision timed first. CPU table in the README.
-     - The README's CPU table. Measured: one whole conversion (1 us of clocked transient) takes about 6 CPU minutes at reltol 1e-3 and 12 at 1e-4; one trim run of three comparators takes 157 to 241 CPU s. The CPU table is in the README.
+     - The README's CPU table. Measured: one whole conversion (1 us of clocked transient) takes about 6 CPU minutes at reltol 1e-3 and 12 at 1e-4; one trim run of three comparators takes 157 to 241 CPU s.
    * - R9
      - Phase changes on one clock edge overlap by tens of picoseconds and corrupt the mid.
      - serious
      - Every switch breaks on its edge and the next phase makes after the ``dac_driver``
        guard. The controller's outputs come from dual-edge registers whose outputs are the
        exclusive-or of one rising-edge and one falling-edge flop, so they cannot glitch.
-     - ``dac_settle`` prints ``gap_min_ns``. dac_settle in the sign-off run of 42b765f: 2.37 / 3.56 / 2.05 / 1.60 ns at tt / ss_hot / ss_cold / ff_cold.
+     - ``dac_thresholds`` prints ``gap_min_ns``. dac_settle in the sign-off run of 42b765f: 2.37 / 3.56 / 2.05 / 1.60 ns at tt / ss_hot / ss_cold / ff_cold.
    * - R10
      - cth3's plate parasitics shorted at 0 V pull the step-1 thresholds 3.6 to 5.9 mV low.
      - serious
      - cth3 is preset from VREF1 and VREF2 in the first track half and shorted in the
        second, and from the new ends in every recycle.
-     - ``dac_settle`` prints ``quarter_first_mv`` and ``quarter_steady_mv``.  The sign-off run of 42b765f gave quarter-point errors of 4.30 / 2.83 / 3.25 / 3.11 mV after the
+     - ``dac_thresholds`` prints ``quarter_first_mv`` and ``quarter_steady_mv``.  The sign-off run of 42b765f gave quarter-point errors of 4.30 / 2.83 / 3.25 / 3.11 mV after the
        first step-1 share and 4.41 / 3.22 / 3.26 / 3.58 mV in steady state, at tt / ss_hot /
        ss_cold / ff_cold (5.6 / 2.6 / 4.1 / 3.5 mV in the sign-off run of the first circuit), so R10
        is open.
@@ -116,8 +116,8 @@ not been made yet says so.
    * - S3
      - ``dac_settle`` could take a frozen, unsettled node as its final value.
      - serious
-     - The final value comes from the same run: the four code paths are converted again with
-       the hold half of every recycle stretched to 100 ns, so each node keeps its charge
+     - The final value comes from the same conversion: dac_settle converts the four code paths
+       with the hold half of every recycle stretched to 100 ns, so each node keeps its charge
        history (B11).
      - ``dac_settle`` (``error_mv``). 2.88 / 10.14 / 3.82 / 2.69 mV at tt / ss_hot / ss_cold /
        ff_cold (sign-off run of a clean clone of cc59fb2, extracted dac_core, 2026-12-25), so reference_settling is open.
@@ -172,7 +172,7 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
      - Threshold errors built up unseen: at step 3 the mid sat 3.6 LSB low and a code came
        out 63 for 58.55 LSB.
      - serious
-     - dac_settle prints the worst threshold error at compare time over four code paths
+     - dac_thresholds prints the worst threshold error at compare time over four code paths
        that recycle every code at steps 1 to 3, with a project row of 0.5 LSB.
      - ``threshold_accuracy`` row: 1.80 / 1.78 / 1.75 / 2.59 LSB at tt / ss_hot / ss_cold / ff_cold (sign-off run of a clean clone of a31a33b, extracted dac_core, 2026-12-25); not met. conversion_tt is met there (0.78 LSB at tt)
    * - B5
