@@ -258,5 +258,11 @@ whole-circuit conversion at tt whose DAC nodes were compared with their ideal va
      - Pedestal, track time, idle margin and dc_codes were claimed beyond the benches that gave
        them, and no start-up wait was given.
      - minor
-     - Datasheet, README and pending narrowed; RST_N held 0.8 us.
+     - Datasheet, README and pending narrowed; RST_N wait given (B15).
      - Documents only; no run.
+   * - B15
+     - With trim words 16 and 48, RST_N released 0.8 us after the supplies gave a first code
+       about 30 off: vtn was still high.
+     - serious
+     - Wait 5 us; no circuit change.
+     - ``startup_wait``: 3.91 us worst, ss_hot (signoff sim, 2026-12-26).

@@ -30,7 +30,7 @@ rutsar.spice carries these pins in this order.
 | VREF1, VREF2 | in | analog | 1.0 V and 0.2 V references, each with 100 nF to VSSA on the board |
 | IBIAS | in | analog | 10 uA bias current into the macro |
 | CLK | in | VDDD | 20 MHz conversion clock (40 MHz in the 5 MS/s mode) |
-| RST_N | in | VDDD | asynchronous reset, low active; hold it low for at least 0.8 us after VDDA, VDDD, VREF1, VREF2 and IBIAS reach their levels, since conversions started sooner give wrong codes |
+| RST_N | in | VDDD | asynchronous reset, low active; hold it low for at least 5 us after VDDA, VDDD, VREF1, VREF2 and IBIAS reach their levels, since conversions started sooner give wrong codes (row startup_wait) |
 | TRIM | in | VDDD | trim mode |
 | TRIM_TH1_5 to TRIM_TH1_0, TRIM_MID_5 to TRIM_MID_0, TRIM_TH2_5 to TRIM_TH2_0 | in | VDDD | comparator trim words, offset binary with code 32 as zero trim |
 | CODE_7 to CODE_0 | out | VDDD | result, valid while DONE is high; in trim mode CODE_2 to CODE_0 carry the raw decisions of cmp_th2, cmp_mid and cmp_th1 |
@@ -67,6 +67,7 @@ run of ea0bb50 did.
 | logic_bench, logic_reset (ctrl_bench) | 0 | 0 failures, 0 unknown bits, met | no corner | sign-off run |
 | logic_slack_slow, logic_slack_fast, logic_routed (ctrl_flow) | at least 0 ns, 0 violations | 0.373 ns, 0.128 ns, 0 violations, met | slow and fast Liberty | sign-off run |
 | threshold_accuracy (own row, dac_thresholds) | at most 0.5 LSB | 1.92 / 1.76 / 1.66 / 2.27 LSB, not met | tt / ss_hot / ss_cold / ff_cold | sign-off run |
+| startup_wait (own row, comparator_startup) | at most 5 us | 3.41 / 3.91 / 2.71 / 3.06 us, met | tt / ss_hot / ss_cold / ff_cold | signoff sim at each corner, 2026-12-26, schematic |
 | trim_mode_decisions (own row) | at least 1 | 1, met | tt | sign-off run, transistors |
 | cosim_bit_order (own row) | 0 errors | 0, met | tt | sign-off run |
 | model_trim_offset (own row, model_trim) | at most 1.5 mV | 0.17 / 0.20 / 0.17 / 0.15 mV, met | tt / ss_hot / ss_cold / ff_cold | sign-off run, model |
@@ -107,6 +108,9 @@ same deck by hand with the header that signoff writes for each other corner, bui
 2026-12-26).
 
 With the extracted dac_core the whole circuit keeps every code of adc_sine within 0.78 LSB at tt.
+With trim words 16 / 48 / 16 at code 100 and 48 / 16 / 48 at code 160, RST_N released 5 us
+after a 100 ns ramp gave 99 and 159 from the first conversion on, as in steady state (adc_dc
+with those words and inputs, extracted dac_core, tt, by hand, 2026-12-26).
 The threshold nodes are still 1.7 to 2.3 LSB off at compare time over dac_thresholds' code paths.
 buf_end's join moves a holder 3.0 to 4.6 mV at step 2, and the model puts most of the lost SNDR on
 it (doc/model.md). A narrower pair for buf_end and a cascode on
@@ -211,6 +215,7 @@ run only by hand (`signoff sim crossings/rutsar-crossings.toml BENCH --corner tt
 | comparator_trim | trim procedure on three comparators, 20 mismatch samples, then the residual from -40 to 105 C at 0.2, 0.6 and 1.0 V | noise_sigma_mv, trim_word_N, offset_untrimmed_mv, offset_trimmed_mv, largest_trim_steps, largest_trim_residual_mv | comparator_offset, comparator_offset_untrimmed; CI |
 | comparator_noise | .noise of one comparator at its latch nodes, integrated over the decision time (an estimate) | t_int_ns, top_mhz, gain, density_nv, noise_mv | comparator_noise; CI |
 | comparator_speed | three comparators, decisions at 0.5 LSB after a hard decision of the other sign | decision_ns | crossings |
+| comparator_startup | four comparators with trim words 0 and 63 on two bias blocks, flip points bisected at full supplies, then decisions 0.2 mV either side of them after a 100 ns ramp from zero | wait_us, vtn_excess_mv, vtn_peak_v, vtn_settled_v, flip_word0_mv, flip_word63_mv | startup_wait; CI |
 | comparator_kick | one comparator 0.5 LSB from its threshold on 1 pF sources, the other two driven hard both ways | kick_mv, kick_during_mv, redrive_shift_mv, marginal_errors, driven_correct, supply_ua | by hand |
 | buffer_offset | one buffer, 20 mismatch samples at 0.2, 0.6 and 1.0 V | offset_mv, load_error_mv | buffer_offset; CI |
 | buffer_offset_top | buf_th1, buf_th2, buf_mid and buf_end as rutsar.spice places them, on the bias block, 20 mismatch samples at 0.6 V | offset_th1_mv, offset_th2_mv, offset_mid_mv, offset_end_mv | buffer_offset_th1 to buffer_offset_end; CI |

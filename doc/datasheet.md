@@ -41,7 +41,7 @@ buf_mid's output between uses.
 | VREF1, VREF2 | in | analog | 1.0 V and 0.2 V references, each with 100 nF to VSSA on the board |
 | IBIAS | in | analog | 10 uA bias current into the macro |
 | CLK | in | VDDD | 20 MHz conversion clock (40 MHz in the 5 MS/s mode) |
-| RST_N | in | VDDD | asynchronous reset, active low; hold it low for at least 0.8 us after VDDA, VDDD, VREF1, VREF2 and IBIAS reach their levels |
+| RST_N | in | VDDD | asynchronous reset, active low; hold it low for at least 5 us after VDDA, VDDD, VREF1, VREF2 and IBIAS reach their levels |
 | TRIM | in | VDDD | trim mode |
 | TRIM_TH1_5 to TRIM_TH1_0 | in | VDDD | trim word of cmp_th1, offset binary with code 32 as zero trim |
 | TRIM_MID_5 to TRIM_MID_0 | in | VDDD | trim word of cmp_mid |
@@ -58,7 +58,7 @@ buf_mid's output between uses.
 | VDDA | 3.0 to 3.6 V |
 | VDDD | 1.08 to 1.32 V |
 | Temperature | -40 to 105 C |
-| Start-up | hold RST_N low for at least 0.8 us after VDDA, VDDD, VREF1, VREF2 and IBIAS reach their levels; conversions started sooner give wrong codes, because the buffers and the comparators' trim reference are not yet biased. Every whole-circuit bench ramps the supplies for 200 ns and releases RST_N at 1 us. |
+| Start-up | hold RST_N low for at least 5 us after VDDA, VDDD, VREF1, VREF2 and IBIAS reach their levels. Conversions started sooner give wrong codes, because the buffers and the comparators' trim reference are still settling. After a 100 ns ramp, comparators with trim words 0 and 63 decide right 0.2 mV either side of their settled flip points from 3.41 / 3.91 / 2.71 / 3.06 us at tt / ss_hot / ss_cold / ff_cold (comparator_startup, row startup_wait, signoff sim, 2026-12-26). The whole-circuit benches hold every trim word at 32, where the trim reference's excess cancels, and release RST_N 0.8 us after a 200 ns ramp. |
 | Input range | VREF2 to VREF1 (0.2 to 1.0 V), 1 LSB = 3.125 mV |
 | Clock | 20 MHz (2.5 MS/s), 40 MHz in the 5 MS/s mode |
 
