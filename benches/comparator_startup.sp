@@ -155,6 +155,9 @@ if outside ne 0
 end
 
 * phase 2: supplies, bias and trim bits ramp from zero, each inp delta from its flip point
+* at zero supplies dec has no path to a supply, and at ss_cold this operating point came from
+* ngspice's transient fallback (.ci/run of 569ae03); phase 1's converged by gmin stepping at
+* every corner
 alterparam powered=0
 reset
 save v(vddd) v(clk) v(xb1.xt0.dec) v(xb1.xt63.dec) v(xb2.xt0.dec) v(xb2.xt63.dec) v(xb1.xt0.xcmp.vtn)

@@ -280,11 +280,14 @@ hour to the next.
 | buffer_offset_top | 80 (20 samples at 4 corners) | 0.1 | 3 |
 | buffer_ac, dac_driver, sample_switch | 4 each | 0.4 to 1.1 | 3 |
 | cosim_probe | 1 | 1.1 | 3 |
+| comparator_startup | 4 | 4.1 to 6.1, one after another from 55 minutes (run of 569ae03) | 20 |
 
 The runs add up to about 890 CPU minutes, and the whole of `.ci/run` took 105 minutes (6328 s),
 of which the rows took 101 and the planted faults 3. signoff starts the runs in the order of the
 rows, so the reference DAC benches start last, at 70 minutes, and set the end. That is over the
 45 minutes asked of CI (the specification aims at 30) and is listed in signoff/pending.
+comparator_startup came later: in `.ci/run` in a clean clone of 569ae03 (2026-12-27) its four
+runs took 4.1 to 6.1 minutes each, and the whole took 87 minutes (5237 s) on a faster hour.
 
 What cut the time (doc/failures/ci-time.md):
 

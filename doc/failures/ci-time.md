@@ -90,3 +90,6 @@ reference_settling, 5.06 / 12.94 / 6.71 / 5.15 mV in place of 5.09 / 12.74 / 6.6
 tt / ss_hot / ss_cold / ff_cold. That is under CI's 7200 s by 15 minutes on this machine, whose
 speed moves by a third from hour to hour, and over the 45 minutes that the specification asks,
 so the CI time stays open in signoff/pending.
+
+`.ci/run` in a clean clone of 569ae03, which adds comparator_startup (four runs of 4.1 to 6.1
+minutes), took 87 minutes (5237 s) with exit 0 on 2026-12-27, the rows 84 minutes.
