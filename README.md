@@ -287,7 +287,8 @@ of which the rows took 101 and the planted faults 3. signoff starts the runs in 
 rows, so the reference DAC benches start last, at 70 minutes, and set the end. That is over the
 45 minutes asked of CI (the specification aims at 30) and is listed in signoff/pending.
 comparator_startup came later: in `.ci/run` in a clean clone of 569ae03 (2026-12-27) its four
-runs took 4.1 to 6.1 minutes each, and the whole took 87 minutes (5237 s) on a faster hour.
+runs took 4.1 to 6.1 minutes each beside the reference DAC benches, which started at 52
+minutes in that run, and the whole took 87 minutes (5237 s).
 
 What cut the time (doc/failures/ci-time.md):
 
